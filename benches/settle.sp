@@ -1,0 +1,96 @@
+fraying-map settle: residue at the end of a 450 ns amplify phase against ten times longer phases
+.include spice/stage.spice
+
+* SUPPLIES
+vavdd avdd 0 {vdd}
+vdvdd dvdd 0 {dvdd}
+
+* Each copy is the stage bench's stage between its neighbours. The input alternates between the ends of
+* the interval, so the load stage's capacitors hold the opposite extreme when they connect.
+
+* 45 % DUTY
+xbias_s avdd 0 ibias_s pdx_s pdxb_s vbp_s vbn_s vcm_in_s vcm_out_s bias
+iib_s avdd ibias_s 1u
+xphase_s avdd 0 clk_s pd_s low_s low_s low_s pdx_s pdxb_s ph1_s ph1b_s ph2_s ph2b_s
++ smp_a_s smpb_a_s smpe_a_s amp_a_s ampb_a_s str_a_s sht_a_s shtb_a_s sd_a_s sdb_a_s
++ smp_b_s smpb_b_s smpe_b_s amp_b_s ampb_b_s str_b_s sht_b_s shtb_b_s ini_s inib_s phasegen
+vclk_s clk_src_s 0 pulse(0 {dvdd} 0.25u 1n 1n 549n 1u)
+rclk_s clk_src_s clk_in_s 1k
+xclk1_s clk_mid_s clk_in_s dvdd 0 sg13g2_buf_2
+xclk2_s clk_s clk_mid_s dvdd 0 sg13g2_buf_4
+xlow1_s pd_s 0 dvdd 0 sg13g2_buf_1
+xlow2_s low_s 0 dvdd 0 sg13g2_buf_1
+vx_s x_s 0 pwl(
++ 0 0.0  0.950u 0.0  0.955u 0.92  1.950u 0.92  1.955u -0.05  2.950u -0.05
++ 2.955u -0.92  3.950u -0.92  3.955u 0.05  4.950u 0.05  4.955u 0.92  5.950u 0.92
++ 5.955u -0.92  6.950u -0.92  6.955u 0.5  7.950u 0.5  7.955u -0.5  8.950u -0.5
++ 8.955u 0.0
++ )
+bxp_s xp_src_s 0 v = {vdd/2} + {vdd/4} * v(x_s)
+bxn_s xn_src_s 0 v = {vdd/2} - {vdd/4} * v(x_s)
+rxp_s xp_src_s inp_s 2k
+rxn_s xn_src_s inn_s 2k
+cxp_s inp_s 0 50f
+cxn_s inn_s 0 50f
+xdut_s avdd 0 inp_s inn_s outp_s outn_s vbp_s vbn_s vcm_in_s vcm_out_s
++ smp_a_s smpb_a_s smpe_a_s amp_a_s ampb_a_s str_a_s sht_a_s shtb_a_s ini_s inib_s
++ ph2_s ph2b_s ph1_s ph1b_s sd_a_s sdb_a_s dec_s stage
+xload_s avdd 0 outp_s outn_s loadp_s loadn_s vbp_s vbn_s vcm_in_s vcm_out_s
++ smp_b_s smpb_b_s smpe_b_s amp_b_s ampb_b_s str_b_s sht_b_s shtb_b_s ini_s inib_s
++ ph1_s ph1b_s ph2_s ph2b_s 0 avdd dec_load_s stage
+by_s y_s 0 v = v(outp_s) - v(outn_s)
+
+* TEN TIMES LONGER PHASES
+xbias_l avdd 0 ibias_l pdx_l pdxb_l vbp_l vbn_l vcm_in_l vcm_out_l bias
+iib_l avdd ibias_l 1u
+xphase_l avdd 0 clk_l pd_l low_l low_l low_l pdx_l pdxb_l ph1_l ph1b_l ph2_l ph2b_l
++ smp_a_l smpb_a_l smpe_a_l amp_a_l ampb_a_l str_a_l sht_a_l shtb_a_l sd_a_l sdb_a_l
++ smp_b_l smpb_b_l smpe_b_l amp_b_l ampb_b_l str_b_l sht_b_l shtb_b_l ini_l inib_l phasegen
+vclk_l clk_src_l 0 pulse(0 {dvdd} 2.5u 1n 1n 5.499u 10u)
+rclk_l clk_src_l clk_in_l 1k
+xclk1_l clk_mid_l clk_in_l dvdd 0 sg13g2_buf_2
+xclk2_l clk_l clk_mid_l dvdd 0 sg13g2_buf_4
+xlow1_l pd_l 0 dvdd 0 sg13g2_buf_1
+xlow2_l low_l 0 dvdd 0 sg13g2_buf_1
+vx_l x_l 0 pwl(
++ 0 0.0  9.500u 0.0  9.550u 0.92  19.500u 0.92  19.550u -0.05  29.500u -0.05
++ 29.550u -0.92  39.500u -0.92  39.550u 0.05  49.500u 0.05  49.550u 0.92  59.500u 0.92
++ 59.550u -0.92  69.500u -0.92  69.550u 0.5  79.500u 0.5  79.550u -0.5  89.500u -0.5
++ 89.550u 0.0
++ )
+bxp_l xp_src_l 0 v = {vdd/2} + {vdd/4} * v(x_l)
+bxn_l xn_src_l 0 v = {vdd/2} - {vdd/4} * v(x_l)
+rxp_l xp_src_l inp_l 2k
+rxn_l xn_src_l inn_l 2k
+cxp_l inp_l 0 50f
+cxn_l inn_l 0 50f
+xdut_l avdd 0 inp_l inn_l outp_l outn_l vbp_l vbn_l vcm_in_l vcm_out_l
++ smp_a_l smpb_a_l smpe_a_l amp_a_l ampb_a_l str_a_l sht_a_l shtb_a_l ini_l inib_l
++ ph2_l ph2b_l ph1_l ph1b_l sd_a_l sdb_a_l dec_l stage
+xload_l avdd 0 outp_l outn_l loadp_l loadn_l vbp_l vbn_l vcm_in_l vcm_out_l
++ smp_b_l smpb_b_l smpe_b_l amp_b_l ampb_b_l str_b_l sht_b_l shtb_b_l ini_l inib_l
++ ph1_l ph1b_l ph2_l ph2b_l 0 avdd dec_load_l stage
+by_l y_l 0 v = v(outp_l) - v(outn_l)
+
+.control
+save v(y_s) v(y_l)
+tran 5n 92u 0 20n
+let worst = 0
+let j = 1
+while j < 9
+  let ts = 0.25u + (j + 1) * 1u - 10n
+  let tl = 2.5u + (j + 1) * 10u - 100n
+  let ys = 1e9
+  let yl = -1e9
+  meas tran ys find v(y_s) at=$&ts
+  meas tran yl find v(y_l) at=$&tl
+  let error = abs(ys - yl)
+  if error > worst
+    let worst = error
+  end
+  let j = j + 1
+end
+let error_mv = worst * 1e3
+echo "error_mv = $&error_mv"
+.endc
+.end

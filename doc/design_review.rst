@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the specification and the plan.
+They worked concrete cases by hand. The table keeps each finding, the fix that is now in the design
+and the bench, run or fault that covers it. "Pending" means the covering run is not built yet and the
+row stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Row
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With k = 1.941 the offset room at slow was 16.4 mV against 16.3 mV of spend before noise, and a
+       6-sigma part mapped an input just under threshold past the fixed point.
+     - serious
+     - k = 25/13 = 1.923 (Cf 13, Cs1 6, Cs2 6 units), room 21.6 mV at slow, OTA loop gain above 150.
+     - ``stage`` bench prints ``escape_share``, the escape margin as a share of the room, and the
+       comparator threshold. Its spread over the 24 mismatch samples at slow is pending.
+   * - R2
+     - B's shorted outputs carried about 30 mV, so A's seeded residue could start beyond -Vr at slow.
+     - serious
+     - B keeps its whole sample configuration during the seed cycle, and a seed unit a side puts A's
+       first residue at -0.62 Vr.
+     - Pending: a wake-up at slow started from a saturated loop, checking A's residue after the seed.
+   * - R3
+     - An escaped loop gave 11 or 00 with valid high until en toggled.
+     - serious
+     - The sequencer re-seeds after 12 equal decisions in a row, with valid low through the discard.
+     - Logic in ``rtl/sequencer.sv``. Pending: a core run started beyond Vr that must give counted bits
+       again within 20 us, and the sequencer bench case with the model forced to escape.
+   * - R4
+     - The power-down row failed on the plan's own numbers, with the bench's ibias reference on avdd.
+     - serious
+     - Bench reference leg on its own supply, phase logic behind a pd header with every switch gate
+       clamped open, dvdd signals entering through avdd inverters.
+     - ``powerdown`` bench, dvdd 50 mV below avdd, counting the avdd pin and ibias.
+   * - R5
+     - The other stage's output short closed while a comparator was still deciding.
+     - serious
+     - The short closes about 50 ns into the sample phase, and the comparator has a long input pair.
+     - ``stage`` bench: inputs in 0.5 mV steps across the threshold with the real neighbour's timing.
+   * - R6
+     - A dead loop still gave 2.0 Mbit/s, and a measured window could fail a perfect circuit.
+     - minor
+     - A bit counts only if it equals the sign of the residue its comparator saw, inside the fixed
+       points, counted over whole nominal periods.
+     - ``scripts/bits.tcl`` and its tests. The planted fault that breaks the map is the Cf fault
+       aimed at the slope row; a fault on the function rows is pending.
+   * - R7
+     - A DAC gated by the SR latch first acted on last cycle's bit and could short avdd to avss.
+     - minor
+     - The DAC is driven from the StrongARM outputs, which reset every cycle, ANDed with amplify.
+     - ``mdac`` schematic; ``loop`` bench.
+   * - R8
+     - The settling step was underestimated, because the neighbour's capacitors hold their last state.
+     - minor
+     - The settle bench alternates the input between the ends of the interval at 45 % duty.
+     - ``settle`` bench.
+   * - R9
+     - Floating CMFB capacitors needed 17 to 21 cycles to settle after power-down.
+     - minor
+     - The CMFB capacitors are held at their precharge voltages while ini is high, which covers the
+       hold cycles after every wake-up.
+     - ``wakeup`` bench, whose first valid bit also requires the output common mode within 10 mV.
+   * - R10
+     - The wake-up bench ended before the first valid bit.
+     - minor
+     - 34 cycles after each enable.
+     - ``wakeup`` bench.
+   * - R11
+     - CI time rested on an unmeasured rate.
+     - minor
+     - Each bench's CPU time is recorded in the README.
+     - README, table of bench times.
+   * - S1
+     - The host lowers en 0.3 us after a rising edge and stops clk. The synchroniser never sees en low,
+       so the core stays powered with valid high and a new enable skips the wake-up sequence.
+     - serious
+     - en clears the synchroniser asynchronously, so pd and valid follow a falling en without a clock,
+       and the next enable runs the whole sequence.
+     - ``rtl/sequencer.sv``. Pending: the sequencer bench case that stops clk after en falls.

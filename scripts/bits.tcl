@@ -1,0 +1,111 @@
+# Bit accounting of the whole-circuit benches, read from a wrdata table.
+
+namespace eval bits {}
+
+# TABLE
+proc bits::read_table {path} {
+    if {![file exists $path]} { error "no table $path" }
+    set handle [open $path]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    if {[llength $lines] < 3} { error "table $path holds no data" }
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set columns [dict create]
+    foreach name $names { dict set columns $name {} }
+    set row 1
+    foreach line [lrange $lines 1 end] {
+        set values [regexp -all -inline {\S+} $line]
+        if {[llength $values] != [llength $names]} { error "row $row of $path has [llength $values] fields, not [llength $names]" }
+        foreach name $names value $values {
+            if {![string is double -strict $value]} { error "row $row of $path: '$value' is not a number" }
+            dict lappend columns $name $value
+        }
+        incr row
+    }
+    return $columns
+}
+
+proc bits::column {table name} {
+    foreach key [dict keys $table] {
+        if {[string equal -nocase $key $name]} { return [dict get $table $key] }
+    }
+    error "table has no column $name"
+}
+
+# Value of a column at time t, linear between rows; t must lie inside the table.
+proc bits::at {table name t} {
+    set times [bits::column $table time]
+    set values [bits::column $table $name]
+    set last [expr {[llength $times] - 1}]
+    set step [expr {([lindex $times $last] - [lindex $times 0]) / $last}]
+    set index [expr {int(floor(($t - [lindex $times 0]) / $step))}]
+    if {$index < 0 || $index >= $last} { error "time $t lies outside the table" }
+    while {$index > 0 && [lindex $times $index] > $t} { incr index -1 }
+    while {$index < $last - 1 && [lindex $times $index+1] <= $t} { incr index }
+    set t0 [lindex $times $index]
+    set t1 [lindex $times $index+1]
+    set v0 [lindex $values $index]
+    set v1 [lindex $values $index+1]
+    return [expr {$v0 + ($v1 - $v0) * ($t - $t0) / ($t1 - $t0)}]
+}
+
+# BIT CHECKS
+# The pair registered at rising edge t holds dec_a, latched at the falling edge before it on stage B's
+# residue, and dec_b, latched at the rising edge one period earlier on stage A's residue and captured
+# at the falling edge. A bit counts when valid is high, its comparator output is past 10 % or 90 % of
+# avdd at its capture edge, it equals the sign of the residue its comparator saw, and that residue lies
+# inside the fixed points at +-avdd/2.
+proc bits::pair {table t period avdd dvdd} {
+    set half [expr {$period / 2.0}]
+    set settle [expr {10e-9}]
+    set after [expr {$period / 10.0}]
+    set valid [expr {[bits::at $table v(valid) [expr {$t + $after}]] > $dvdd / 2.0}]
+    set bit0 [expr {[bits::at $table v(b0) [expr {$t + $after}]] > $dvdd / 2.0}]
+    set bit1 [expr {[bits::at $table v(b1) [expr {$t + $after}]] > $dvdd / 2.0}]
+    set seen_a [bits::at $table res_b [expr {$t - $half - $settle}]]
+    set seen_b [bits::at $table res_a [expr {$t - $period - $settle}]]
+    set level_a [bits::at $table v(dec_a) $t]
+    set level_b [bits::at $table v(dec_b) [expr {$t - $half}]]
+    set counted {}
+    foreach bit [list $bit0 $bit1] seen [list $seen_a $seen_b] level [list $level_a $level_b] {
+        set resolved [expr {$level < 0.1 * $avdd || $level > 0.9 * $avdd}]
+        set sign [expr {$seen > 0.0}]
+        set inside [expr {abs($seen) < $avdd / 2.0}]
+        lappend counted [expr {$valid && $resolved && $bit == $sign && $inside}]
+    }
+    return [dict create valid $valid bits [list $bit0 $bit1] counted $counted seen [list $seen_a $seen_b]]
+}
+
+# First rising edge at or after index start whose pair is flagged valid, or -1.
+proc bits::first_valid_edge {table first_edge period count avdd dvdd start} {
+    for {set k $start} {$k < $count} {incr k} {
+        set t [expr {$first_edge + $k * $period}]
+        if {[dict get [bits::pair $table $t $period $avdd $dvdd] valid]} { return $k }
+    }
+    return -1
+}
+
+# Counted bits over the pairs of edges first .. first+periods-1, in Mbit/s.
+proc bits::rate {table first_edge period first periods avdd dvdd} {
+    set total 0
+    for {set k $first} {$k < $first + $periods} {incr k} {
+        set t [expr {$first_edge + $k * $period}]
+        foreach counted [dict get [bits::pair $table $t $period $avdd $dvdd] counted] { incr total $counted }
+    }
+    return [expr {$total / ($periods * $period) / 1e6}]
+}
+
+# Edge index from which every bit of edges .. last counts and the common mode of stage A at the end of
+# its amplify phase is within 10 mV of its value at the last edge, or -1.
+proc bits::settled_edge {table first_edge period first last avdd dvdd} {
+    set final [bits::at $table cm_a [expr {$first_edge + $last * $period - 10e-9}]]
+    set settled -1
+    for {set k $last} {$k >= $first} {incr k -1} {
+        set t [expr {$first_edge + $k * $period}]
+        set pair [bits::pair $table $t $period $avdd $dvdd]
+        set cm [bits::at $table cm_a [expr {$t - 10e-9}]]
+        if {[lsearch [dict get $pair counted] 0] >= 0 || abs($cm - $final) > 0.010} { break }
+        set settled $k
+    }
+    return $settled
+}
