@@ -24,8 +24,7 @@ vx_s x_s 0 pwl(
 + 0 0.0  0.950u 0.0  0.955u 0.92  1.950u 0.92  1.955u -0.05  2.950u -0.05
 + 2.955u -0.92  3.950u -0.92  3.955u 0.05  4.950u 0.05  4.955u 0.92  5.950u 0.92
 + 5.955u -0.92  6.950u -0.92  6.955u 0.5  7.950u 0.5  7.955u -0.5  8.950u -0.5
-+ 8.955u 0.0
-+ )
++ 8.955u 0.0)
 bxp_s xp_src_s 0 v = {vdd/2} + {vdd/4} * v(x_s)
 bxn_s xn_src_s 0 v = {vdd/2} - {vdd/4} * v(x_s)
 rxp_s xp_src_s inp_s 2k
@@ -56,8 +55,7 @@ vx_l x_l 0 pwl(
 + 0 0.0  9.500u 0.0  9.550u 0.92  19.500u 0.92  19.550u -0.05  29.500u -0.05
 + 29.550u -0.92  39.500u -0.92  39.550u 0.05  49.500u 0.05  49.550u 0.92  59.500u 0.92
 + 59.550u -0.92  69.500u -0.92  69.550u 0.5  79.500u 0.5  79.550u -0.5  89.500u -0.5
-+ 89.550u 0.0
-+ )
++ 89.550u 0.0)
 bxp_l xp_src_l 0 v = {vdd/2} + {vdd/4} * v(x_l)
 bxn_l xn_src_l 0 v = {vdd/2} - {vdd/4} * v(x_l)
 rxp_l xp_src_l inp_l 2k

@@ -47,7 +47,8 @@ vxvr xvr 0 pwl(
 + 56.955u -1.15  57.950u -1.15  57.955u 1.2  58.950u 1.2  58.955u -1.2  59.950u -1.2
 + 59.955u 1.25  60.950u 1.25  60.955u -1.25  61.950u -1.25  61.955u 1.3  62.950u 1.3
 + 62.955u -1.3
-+ )vxmv xmv 0 pwl(
++ )
+vxmv xmv 0 pwl(
 + 0 0  0.950u 0  0.955u 0  1.950u 0  1.955u 0  2.950u 0
 + 2.955u 0  3.950u 0  3.955u 0  4.950u 0  4.955u 0  5.950u 0
 + 5.955u 0  6.950u 0  6.955u 0  7.950u 0  7.955u 0  8.950u 0
@@ -70,7 +71,8 @@ vxvr xvr 0 pwl(
 + 56.955u 0  57.950u 0  57.955u 0  58.950u 0  58.955u 0  59.950u 0
 + 59.955u 0  60.950u 0  60.955u 0  61.950u 0  61.955u 0  62.950u 0
 + 62.955u 0
-+ )bxp xp_src 0 v = {vdd/2} + ({vdd/2} * v(xvr) + 1m * v(xmv)) / 2
++ )
+bxp xp_src 0 v = {vdd/2} + ({vdd/2} * v(xvr) + 1m * v(xmv)) / 2
 bxn xn_src 0 v = {vdd/2} - ({vdd/2} * v(xvr) + 1m * v(xmv)) / 2
 rxp xp_src inp 2k
 rxn xn_src inn 2k
