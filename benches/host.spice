@@ -27,9 +27,6 @@ xbda dec_a_buf dec_a dvdd avss sg13g2_buf_1
 xbdb dec_b_buf dec_b dvdd avss sg13g2_buf_1
 
 * IBIAS
-* reference leg on its own bench supply, so only the output device's current reaches avdd
-xmref1 pref pref vbench vbench sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
-iref pref avss 1u
-xmout1 ibias pref avdd avdd sg13_lv_pmos w=2u l=2u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xibias avdd vbench ibias ibias_source
 
 .ends host

@@ -1,6 +1,7 @@
 fraying-map loop: core and sequencer at typical, 128 cycles after the first valid pair
 .include spice/stage.spice
 .include spice/core.spice
+.include benches/ibias.spice
 .include benches/host.spice
 
 * SUPPLIES

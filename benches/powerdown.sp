@@ -1,6 +1,7 @@
 fraying-map powerdown: core held in power-down by the sequencer, dvdd 50 mV below avdd
 .include spice/stage.spice
 .include spice/core.spice
+.include benches/ibias.spice
 .include benches/host.spice
 
 * SUPPLIES
@@ -21,6 +22,9 @@ ren en 0 1k
 
 xhost avdd dvdd 0 vbench clk_in en rst_n clk ibias_host pd hold hold_b seed dec_a dec_b valid b1 b0 host
 xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core
+
+* a real part's decision latches resolve at power-up, the operating point leaves them at mid-rail
+.ic v(dec_a)=0 v(dec_b)=0
 
 .control
 save i(viavdd) i(viib)

@@ -1,5 +1,6 @@
 fraying-map settle: residue at the end of a 450 ns amplify phase against ten times longer phases
 .include spice/stage.spice
+.include benches/ibias.spice
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
@@ -10,7 +11,7 @@ vdvdd dvdd 0 {dvdd}
 
 * 45 % DUTY
 xbias_s avdd 0 ibias_s pdx_s pdxb_s vbp_s vbn_s vcm_in_s vcm_out_s bias
-iib_s avdd ibias_s 1u
+xib_s avdd avdd ibias_s ibias_source
 xphase_s avdd 0 clk_s pd_s low_s low_s low_s pdx_s pdxb_s ph1_s ph1b_s ph2_s ph2b_s
 + smp_a_s smpb_a_s smpe_a_s amp_a_s ampb_a_s str_a_s sht_a_s shtb_a_s sd_a_s sdb_a_s
 + smp_b_s smpb_b_s smpe_b_s amp_b_s ampb_b_s str_b_s sht_b_s shtb_b_s ini_s inib_s phasegen
@@ -41,7 +42,7 @@ by_s y_s 0 v = v(outp_s) - v(outn_s)
 
 * TEN TIMES LONGER PHASES
 xbias_l avdd 0 ibias_l pdx_l pdxb_l vbp_l vbn_l vcm_in_l vcm_out_l bias
-iib_l avdd ibias_l 1u
+xib_l avdd avdd ibias_l ibias_source
 xphase_l avdd 0 clk_l pd_l low_l low_l low_l pdx_l pdxb_l ph1_l ph1b_l ph2_l ph2b_l
 + smp_a_l smpb_a_l smpe_a_l amp_a_l ampb_a_l str_a_l sht_a_l shtb_a_l sd_a_l sdb_a_l
 + smp_b_l smpb_b_l smpe_b_l amp_b_l ampb_b_l str_b_l sht_b_l shtb_b_l ini_l inib_l phasegen

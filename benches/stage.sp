@@ -1,10 +1,11 @@
 fraying-map stage: residue transfer of one stage between real neighbours
 .include spice/stage.spice
+.include benches/ibias.spice
 
 * SUPPLIES
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}
-iib avdd ibias 1u
+xib avdd avdd ibias ibias_source
 
 * BIAS AND PHASES
 * the stage under test sits in the A position; hold, seed and pd stay low

@@ -1,6 +1,7 @@
 fraying-map wakeup: enable from a cold supply, power down, enable again
 .include spice/stage.spice
 .include spice/core.spice
+.include benches/ibias.spice
 .include benches/host.spice
 
 * SUPPLIES

@@ -109,3 +109,24 @@ proc bits::settled_edge {table first_edge period first last avdd dvdd} {
     }
     return $settled
 }
+
+# DIVERGENCE
+# Cycles until two loops' decisions differ, counting the cycle whose rising edge k (k = 1 ..) reads
+# dec_a and whose falling edge reads dec_b; a run of edges cycles long with no difference gives
+# edges + 1, which no limit passes. A decision that is not resolved past 10 % or 90 % of avdd fails.
+proc bits::divergence {table first_edge period edges avdd} {
+    for {set k 0} {$k < $edges} {incr k} {
+        set rise [expr {$first_edge + $k * $period}]
+        foreach {name t} [list a $rise b [expr {$rise + $period / 2.0}]] {
+            set one [bits::at $table v(dec_${name}1) $t]
+            set two [bits::at $table v(dec_${name}2) $t]
+            foreach level [list $one $two] {
+                if {$level > 0.1 * $avdd && $level < 0.9 * $avdd} {
+                    error "dec_$name at $t s is not resolved ($level V)"
+                }
+            }
+            if {($one > $avdd / 2.0) != ($two > $avdd / 2.0)} { return [expr {$k + 1}] }
+        }
+    }
+    return [expr {$edges + 1}]
+}

@@ -161,5 +161,30 @@ test swing-order {the swing does not depend on the order of the points} -body {
     expr {$first == $second}
 } -result 1
 
+# DIVERGENCE
+# Decisions of two loops, 10 us at 5 ns; loop 2 flips dec_b from t = 3.2 us on.
+proc divergence_table {name flip_at unresolved_at} {
+    set rows {}
+    for {set i 0} {$i <= 2000} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set b2 [expr {$t >= $flip_at ? 0.0 : 1.2}]
+        set a2 [expr {$t >= $unresolved_at ? 0.6 : 0.0}]
+        lappend rows "$t 0.0 1.2 $a2 $b2"
+    }
+    bits::read_table [write_table $name "time v(dec_a1) v(dec_b1) v(dec_a2) v(dec_b2)" $rows]
+}
+
+test divergence-cycle {the first differing decision gives its cycle} -body {
+    bits::divergence [divergence_table differ.data 3.2e-6 1] 1e-6 1e-6 8 1.2
+} -result 3
+
+test divergence-none {identical streams give one more than the edges run} -body {
+    bits::divergence [divergence_table same.data 1 1] 1e-6 1e-6 8 1.2
+} -result 9
+
+test divergence-unresolved {an unresolved decision fails} -body {
+    bits::divergence [divergence_table mid.data 1 2.2e-6] 1e-6 1e-6 8 1.2
+} -returnCodes error -match glob -result {*not resolved*}
+
 cleanupTests
 file delete -force $scratch

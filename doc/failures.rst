@@ -1,0 +1,43 @@
+Design failures
+===============
+
+Each entry is a failure met while the design was built, with its cause and the fix.
+
+Phase generator stopped every transient
+---------------------------------------
+
+With the project's simulator options (gear, reltol 1e-4), every transient that held the phase
+generator stopped with "timestep too small" about 50 to 65 ns after a clock edge, while the delayed
+output short switched. The report named the ibias node, which was a red herring: the bias cell alone
+ran cleanly. Tightening abstol and chgtol let the runs finish, but ten times slower, and a 64 us stage
+run took 19 minutes.
+
+Ideal bench current into a switched diode
+-----------------------------------------
+
+The first stage bench fed ibias from an ideal 1 uA source. Any moment that the power-down switch in
+series with the diode opened left the source driving a capacitor alone. The benches now take ibias
+from a PMOS mirror whose reference leg sits on its own bench supply, as the architecture asks.
+
+OTA common-mode feedback had the wrong sign
+-------------------------------------------
+
+The switched-capacitor CMFB as first planned drove the first-stage NMOS load gates directly. Through
+the two inverting stages the loop was positive, so the output common mode ran to a rail. An inverting
+stage was added: a 1 uA branch whose diode drives the load gates, with a vbn unit on the control node
+stealing current from it.
+
+Residue carried over through the Miller capacitor
+-------------------------------------------------
+
+With only the OTA outputs shorted in the sample phase, the compensation capacitors kept the last
+residue on the first-stage outputs, and 6 to 10 mV showed at the outputs at the end of sampling. It
+added straight into the next amplify phase and gave a 3.5 % slope error. The first-stage outputs are
+now shorted together with the outputs.
+
+Comparator latch left metastable at the operating point
+-------------------------------------------------------
+
+With the strobe low and both decisions low, the operating point left the SR latch at mid-rail, where
+it drew 21 uA. A real part resolves at power-up. The power-down bench therefore sets the decision
+nodes with an initial condition before it measures.
