@@ -7,10 +7,19 @@ Phase generator stopped every transient
 ---------------------------------------
 
 With the project's simulator options (gear, reltol 1e-4), every transient that held the phase
-generator stopped with "timestep too small" about 50 to 65 ns after a clock edge, while the delayed
-output short switched. The report named the ibias node, which was a red herring: the bias cell alone
-ran cleanly. Tightening abstol and chgtol let the runs finish, but ten times slower, and a 64 us stage
-run took 19 minutes.
+generator stopped with "timestep too small" 10 to 90 ns after a clock edge. The report named the
+ibias node, which was a red herring: the bias cell alone ran cleanly. Tightening chgtol to 1e-16 let
+the runs finish, but a 64 us stage run then took 19 minutes.
+
+The cause was the power-down header and footer in series with the whole phase generator. Bisecting
+the netlist showed that the runs failed with any header width, a damping resistor, a larger MIM
+decoupling capacitor or the slow delay inverters moved to the ungated rail, and passed only once both
+gated rails were tied to avdd and avss. We removed the header and footer and made power-down a logic
+function instead: pd is a third input of the two cross-coupled phase gates, so both phases stop low,
+every true output is a NOR with pd and every complement a NAND with its inverse. The outputs no longer
+need clamps, so nothing fights in power-down. The phase generator alone now runs 64 us in about
+3.5 minutes at every corner with the project's options. Its leakage in power-down is that of the
+whole powered logic, which the power-down bench measures.
 
 Ideal bench current into a switched diode
 -----------------------------------------

@@ -1,0 +1,116 @@
+import os
+import sys
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from sheet import Sheet
+
+s = Sheet()
+ports = [("iopin", "avdd"), ("iopin", "avss"), ("ipin", "inp"), ("ipin", "inn"),
+         ("iopin", "sump"), ("iopin", "sumn"), ("ipin", "fbp"), ("ipin", "fbn"), ("ipin", "vcm_in"),
+         ("ipin", "smp"), ("ipin", "smpb"), ("ipin", "smpe"), ("ipin", "amp"), ("ipin", "ampb"),
+         ("ipin", "dp"), ("ipin", "dn"), ("ipin", "sd"), ("ipin", "sdb")]
+for n, (kind, net) in enumerate(ports):
+    s.port(kind, -400, -800 + 40 * n, net, n + 1)
+
+W_TG_L = 0.4   # switch length for mid-rail signals
+
+def nm(name, x, y, d, g, src, w, l=0.13, ng=1, note=None):
+    s.mos("nmos", name, x, y, d, g, src, "avss", w, l, ng, note)
+
+def pm(name, x, y, d, g, src, w, l=0.3, ng=1, note=None):
+    s.mos("pmos", name, x, y, d, g, src, "avdd", w, l, ng, note)
+
+def tg(name, x, y, a, b, gn, gp, w, l=W_TG_L, note=None):
+    nm("MN" + name, x, y, a, gn, b, w, l, note=note)
+    pm("MP" + name, x + 160, y, a, gp, b, w, l)
+
+# CAPACITOR ARRAY
+s.text("CAPACITOR ARRAY", 0, -1000, 0.4)
+s.text("unit cap_cmim 2.6u x 2.6u, Cf 13, Cs1 6, Cs2 6, seed 1 a side", 0, -950)
+x = 0
+for side, sum_net in (("p", "sump"), ("n", "sumn")):
+    y = -800 if side == "p" else -600
+    units = [("CF", 13, "cf" + side), ("CS1", 6, "cs1" + side), ("CS2", 6, "cs2" + side), ("CSEED", 1, "seed" + side)]
+    col = 0
+    for prefix, count, bottom in units:
+        for k in range(count):
+            s.cap("%s%s%d" % (prefix, side.upper(), k + 1), 100 + 80 * col, y, sum_net, bottom)
+            col += 1
+    s.text("side %s" % side, 0, y - 10)
+
+# SAMPLE SWITCHES
+s.text("SAMPLE SWITCHES", 0, -400, 0.4)
+row = -200
+tg("SFP", 100, row, "inp", "cfp", "smp", "smpb", 2, note="L=0.4u: lowest Ron at mid-rail, slow")
+tg("SAP", 500, row, "inp", "cs1p", "smp", "smpb", 1, note="width scaled to its cap")
+tg("SBP", 900, row, "inp", "cs2p", "smp", "smpb", 1)
+tg("SFN", 1300, row, "inn", "cfn", "smp", "smpb", 2)
+tg("SAN", 1700, row, "inn", "cs1n", "smp", "smpb", 1)
+tg("SBN", 2100, row, "inn", "cs2n", "smp", "smpb", 1)
+nm("MTOPP", 2500, row, "sump", "smpe", "vcm_in", 0.5, note="small: its charge stays on the top plate")
+nm("MTOPN", 2660, row, "sumn", "smpe", "vcm_in", 0.5)
+
+# AMPLIFY SWITCHES
+s.text("AMPLIFY SWITCHES", 0, 0, 0.4)
+row = 200
+tg("FBP", 100, row, "fbp", "cfp", "amp", "ampb", 3, note="in the OTA loop, keep Ron low")
+tg("FBN", 500, row, "fbn", "cfn", "amp", "ampb", 3)
+tg("CS2", 900, row, "cs2p", "cs2n", "amp", "ampb", 1, note="sits near mid-rail")
+
+# DAC
+s.text("DAC", 0, 400, 0.4)
+s.text("PMOS L=0.3u leaks less than minimum length", 0, 440)
+row = 600
+pm("MDUP", 100, row, "cs1p", "upb", "avdd", 0.5, note="full gate drive, 2 ns")
+nm("MDDP", 260, row, "cs1p", "down", "avss", 0.3)
+pm("MDDN", 500, row, "cs1n", "downb", "avdd", 0.5)
+nm("MDUN", 660, row, "cs1n", "up", "avss", 0.3)
+
+# SEED UNIT
+s.text("SEED UNIT", 1000, 400, 0.4)
+pm("MSSP", 1000, row, "seedp", "seed_smpb", "avdd", 0.3)
+nm("MSAP", 1160, row, "seedp", "seed_amp", "avss", 0.3)
+nm("MSSN", 1320, row, "seedn", "seed_smp", "avss", 0.3)
+pm("MSAN", 1480, row, "seedn", "seed_ampb", "avdd", 0.3)
+tg("SHS", 1700, row, "seedp", "seedn", "sdb", "sd", 0.5, note="shorted unless seeding")
+
+# DAC LOGIC
+s.text("DAC LOGIC", 0, 800, 0.4)
+s.text("up = amp & (dp | sd), down = amp & dn & !sd", 0, 840)
+row = 1000
+pm("MLU1", 100, row, "upb", "amp", "avdd", 0.3, note="minimum, light loads")
+pm("MLU2", 260, row, "up_pu", "dp", "avdd", 0.3)
+pm("MLU3", 420, row, "upb", "sd", "up_pu", 0.3)
+nm("MLU4", 580, row, "upb", "dp", "up_pd", 0.3)
+nm("MLU5", 740, row, "upb", "sd", "up_pd", 0.3)
+nm("MLU6", 900, row, "up_pd", "amp", "avss", 0.3)
+pm("MLU7", 1060, row, "up", "upb", "avdd", 0.3)
+nm("MLU8", 1220, row, "up", "upb", "avss", 0.3)
+row = 1250
+pm("MLD1", 100, row, "downb", "amp", "avdd", 0.3)
+pm("MLD2", 260, row, "downb", "dn", "avdd", 0.3)
+pm("MLD3", 420, row, "downb", "sdb", "avdd", 0.3)
+nm("MLD4", 580, row, "downb", "dn", "down_s1", 0.3)
+nm("MLD5", 740, row, "down_s1", "sdb", "down_s2", 0.3)
+nm("MLD6", 900, row, "down_s2", "amp", "avss", 0.3)
+pm("MLD7", 1060, row, "down", "downb", "avdd", 0.3)
+nm("MLD8", 1220, row, "down", "downb", "avss", 0.3)
+
+# SEED LOGIC
+s.text("SEED LOGIC", 0, 1450, 0.4)
+row = 1650
+pm("MLS1", 100, row, "seed_smpb", "smp", "avdd", 0.3)
+pm("MLS2", 260, row, "seed_smpb", "sd", "avdd", 0.3)
+nm("MLS3", 420, row, "seed_smpb", "sd", "seed_s1", 0.3)
+nm("MLS4", 580, row, "seed_s1", "smp", "avss", 0.3)
+pm("MLS5", 740, row, "seed_smp", "seed_smpb", "avdd", 0.3)
+nm("MLS6", 900, row, "seed_smp", "seed_smpb", "avss", 0.3)
+row = 1900
+pm("MLA1", 100, row, "seed_ampb", "amp", "avdd", 0.3)
+pm("MLA2", 260, row, "seed_ampb", "sd", "avdd", 0.3)
+nm("MLA3", 420, row, "seed_ampb", "sd", "seed_s2", 0.3)
+nm("MLA4", 580, row, "seed_s2", "amp", "avss", 0.3)
+pm("MLA5", 740, row, "seed_amp", "seed_ampb", "avdd", 0.3)
+nm("MLA6", 900, row, "seed_amp", "seed_ampb", "avss", 0.3)
+
+s.text('Generated by scripts/schematic/mdac.py; edit the script, not this file.', -400, -120, 0.3)
+s.write(sys.argv[1])
