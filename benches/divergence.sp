@@ -37,6 +37,9 @@ xload4 dec_b2_buf dec_b2 dvdd 0 sg13g2_buf_1
 + v(xcore1.xsb.dp)={vdd} v(xcore1.xsb.dn)=0 v(xcore2.xsb.dp)={vdd} v(xcore2.xsb.dn)=0
 + v(xcore1.xphase.hold_bl)=0 v(xcore2.xphase.hold_bl)=0
 
+* decisions and bit counts only: a looser relative tolerance halves the run time
+.options reltol=1e-3
+
 .control
 save v(dec_a1) v(dec_b1) v(dec_a2) v(dec_b2)
 tran 5n 21u 0 10n

@@ -19,7 +19,9 @@ vclk_s clk_src_s 0 pulse(0 {dvdd} 0.25u 1n 1n 549n 1u)
 rclk_s clk_src_s clk_in_s 1k
 xclk1_s clk_mid_s clk_in_s dvdd 0 sg13g2_buf_2
 xclk2_s clk_s clk_mid_s dvdd 0 sg13g2_buf_4
-xlow1_s pd_s 0 dvdd 0 sg13g2_buf_1
+* the 45 % copy powers down once its ten cycles are done, so it costs no time while the slow copy runs
+vpd_s pd_src_s 0 pwl(0 0 10.6u 0 10.61u {dvdd})
+xlow1_s pd_s pd_src_s dvdd 0 sg13g2_buf_1
 xlow2_s low_s 0 dvdd 0 sg13g2_buf_1
 vx_s x_s 0 pwl(
 + 0 0.0  0.950u 0.0  0.955u 0.92  1.950u 0.92  1.955u -0.05  2.950u -0.05
@@ -73,7 +75,7 @@ by_l y_l 0 v = v(outp_l) - v(outn_l)
 
 .control
 save v(y_s) v(y_l)
-tran 5n 92u 0 20n
+tran 5n 93u 0 20n
 let worst = 0
 let j = 1
 while j < 9

@@ -12,9 +12,9 @@ set times [bits::column $table time]
 set outputs [bits::column $table y]
 
 # CYCLES
-# 0 and 1 settle the bias, 2 to 22 sweep the interval, 23 to 47 step 0.5 mV across the threshold,
-# 48 to 63 extend the sweep to +-1.3 Vr
-set groups {interval 2 22 threshold 23 47 extended 48 63}
+# 0 and 1 settle the bias, 2 to 22 sweep the interval, 23 to 31 step 0.5 mV across the threshold,
+# 32 to 47 extend the sweep to +-1.3 Vr
+set groups {interval 2 22 threshold 23 31 extended 32 47}
 foreach {group first last} $groups {
     foreach name {xs ys ds peaks} { set ${group}_$name {} }
     for {set j $first} {$j <= $last} {incr j} {
@@ -36,7 +36,7 @@ foreach {group first last} $groups {
 set fit [stage::fit $interval_xs $interval_ys $interval_ds]
 set slope [dict get $fit slope]
 set offset [expr {([dict get $fit intercept0] + [dict get $fit intercept1]) / 2.0}]
-set threshold [stage::threshold $threshold_xs $threshold_ds]
+lassign [stage::threshold $threshold_xs $threshold_ds] threshold band
 set swing [stage::swing [concat $interval_xs $extended_xs] [concat $interval_ys $extended_ys] \
     [concat $interval_ds $extended_ds] $slope]
 
@@ -53,5 +53,6 @@ puts [format "slope = %.5f" $slope]
 puts [format "swing_margin_mv = %.2f" [expr {($swing - $residue) * 1e3}]]
 puts [format "swing_mv = %.2f" [expr {$swing * 1e3}]]
 puts [format "threshold_mv = %.3f" [expr {$threshold * 1e3}]]
+puts [format "threshold_band_mv = %.3f" [expr {$band * 1e3}]]
 puts [format "offset_mv = %.3f" [expr {$offset * 1e3}]]
 puts [format "escape_share = %.4f" $escape]

@@ -23,6 +23,9 @@ ren en_src en 1k
 xhost avdd dvdd 0 vbench clk_in en rst_n clk ibias_host pd hold hold_b seed dec_a dec_b valid b1 b0 host
 xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core
 
+* decisions and bit counts only: a looser relative tolerance halves the run time
+.options reltol=1e-3
+
 .control
 save v(xcore.outp_a) v(xcore.outn_a) v(xcore.outp_b) v(xcore.outn_b) v(dec_a) v(dec_b)
 + v(valid) v(b0) v(b1) i(viavdd) i(viib)

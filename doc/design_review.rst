@@ -43,8 +43,11 @@ row stands in ``signoff/pending``.
    * - R5
      - The other stage's output short closed while a comparator was still deciding.
      - serious
-     - The short closes about 50 ns into the sample phase, and the comparator has a long input pair.
+     - The short closes about 58 ns into the sample phase (phase generator bench at typical), and the
+       comparator has a long input pair.
      - ``stage`` bench: inputs in 0.5 mV steps across the threshold with the real neighbour's timing.
+       It prints the threshold and the width of the band in which the decision depends on the
+       previous cycle (1.0 mV at typical).
    * - R6
      - A dead loop still gave 2.0 Mbit/s, and a measured window could fail a perfect circuit.
      - minor
@@ -65,9 +68,12 @@ row stands in ``signoff/pending``.
    * - R9
      - Floating CMFB capacitors needed 17 to 21 cycles to settle after power-down.
      - minor
-     - The CMFB capacitors are held at their precharge voltages while ini is high, which covers the
-       hold cycles after every wake-up.
-     - ``wakeup`` bench, whose first valid bit also requires the output common mode within 10 mV.
+     - The SC CMFB (two sense units and one refresh unit a side) refreshes from the shorted outputs
+       through the six hold cycles. Holding the capacitors at their precharge voltages through hold
+       was built and failed, because the output common mode sat at avdd until hold fell (see
+       ``doc/failures.rst``).
+     - ``wakeup`` bench, whose first valid bit also requires the output common mode within 10 mV of
+       its final value. The run after a long power-down at fast is pending.
    * - R10
      - The wake-up bench ended before the first valid bit.
      - minor

@@ -50,3 +50,15 @@ Comparator latch left metastable at the operating point
 With the strobe low and both decisions low, the operating point left the SR latch at mid-rail, where
 it drew 21 uA. A real part resolves at power-up. The power-down bench therefore sets the decision
 nodes with an initial condition before it measures.
+
+First wake-up lost its seed
+---------------------------
+
+The first whole-circuit wake-up at typical gave valid bits from a saturated loop: 0.71 Mbit/s and a
+first counted bit after 28 us. The OTA's CMFB precharge input, asserted through the six hold cycles,
+held the sense capacitors off the outputs, so the output common mode sat at avdd during hold. It took
+about a microsecond to come back after hold fell, and the seed cycle amplified with a dead OTA. Both
+stages then ran to the rails, the sequencer saw 12 equal decisions and re-seeded, and only the second
+seed started the map. The precharge input is now held off in the core, so the CMFB refreshes from the
+shorted outputs through the hold cycles, and the wake-up bench's first valid bit also requires the
+output common mode within 10 mV of its final value.

@@ -13,7 +13,7 @@ module sequencer #(
   input  logic       dec_b,            // stage B comparator, latched at clk rise
   output logic       pd,
   output logic       hold,
-  output logic       hold_b,           // stage B hold, one cycle ahead of hold | seed
+  output logic       hold_b,           // stage B hold: hold | seed
   output logic       seed,
   output logic       valid,
   output logic [1:0] bits
@@ -123,7 +123,7 @@ module sequencer #(
     end else begin
       pd_q     <= (state_next == OFF);
       hold_q   <= (state_next == OFF) || (state_next == HOLD);
-      hold_b_q <= (state_next == OFF) || (state_next == HOLD) || (state_next == PRESEED);
+      hold_b_q <= (state_next == OFF) || (state_next == HOLD) || (state_next == SEED);
       seed_q   <= (state_next == SEED);
       valid_q  <= (state_next == RUN);
     end

@@ -39,6 +39,8 @@ proc stage::fit {xs ys ds} {
 }
 
 # Comparator threshold: midway between the highest input decided low and the lowest decided high.
+# Near zero the decision can depend on the previous cycle, so the two may cross; their distance is the
+# width of that band.
 proc stage::threshold {xs ds} {
     set low {}
     set high {}
@@ -48,8 +50,7 @@ proc stage::threshold {xs ds} {
     if {![llength $low] || ![llength $high]} { error "the threshold sweep holds one decision only" }
     set top [tcl::mathfunc::max {*}$low]
     set bottom [tcl::mathfunc::min {*}$high]
-    if {$top > $bottom} { error "decisions are not monotonic in the input" }
-    return [expr {($top + $bottom) / 2.0}]
+    return [list [expr {($top + $bottom) / 2.0}] [expr {max(0.0, $top - $bottom)}]]
 }
 
 # Differential output swing: along each decision's branch, from the middle of the interval outwards,

@@ -111,19 +111,23 @@ test fit-one-decision {one decision only fails} -body {
 
 test threshold-ascending {threshold from an ascending sweep} -body {
     stage::threshold {-0.002 -0.001 0.0 0.001 0.002} {0 0 0 1 1}
-} -result 0.0005
+} -result {0.0005 0.0}
 
 test threshold-descending {the same threshold from the reversed sweep} -body {
     stage::threshold {0.002 0.001 0.0 -0.001 -0.002} {1 1 0 0 0}
-} -result 0.0005
+} -result {0.0005 0.0}
 
 test threshold-negative {a threshold below zero keeps its sign} -body {
     stage::threshold {-0.002 -0.001 0.0 0.001} {0 1 1 1}
-} -result -0.0015
+} -result {-0.0015 0.0}
 
-test threshold-nonmonotonic {crossed decisions fail} -body {
+test threshold-band {crossed decisions give the midpoint and the width of the band} -body {
     stage::threshold {-0.002 -0.001 0.001 0.002} {0 1 0 1}
-} -returnCodes error -match glob -result {*not monotonic*}
+} -result {0.0 0.002}
+
+test threshold-one-decision {a sweep with one decision fails} -body {
+    stage::threshold {-0.002 -0.001} {1 1}
+} -returnCodes error -match glob -result {*one decision*}
 
 # Branch d=1 saturates at +0.65 V, branch d=0 at -0.55 V.
 proc clipped {x} {
