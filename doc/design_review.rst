@@ -26,8 +26,11 @@ row stands in ``signoff/pending``.
      - B's shorted outputs carried about 30 mV, so A's seeded residue could start beyond -Vr at slow.
      - serious
      - B keeps its whole sample configuration during the seed cycle, and a seed unit a side puts A's
-       first residue at -0.62 Vr.
-     - Pending: a wake-up at slow started from a saturated loop, checking A's residue after the seed.
+       first residue at 0.62 Vr. The first whole-circuit runs showed B leaving its hold one cycle early
+       (see ``doc/failures.rst``), which the sequencer's hold_b now avoids.
+     - ``wakeup`` bench at every corner: a seed that leaves the interval gives no counted bits and
+       the sequencer re-seeds, so the first valid bit comes late. The run at slow started from a
+       saturated loop is pending.
    * - R3
      - An escaped loop gave 11 or 00 with valid high until en toggled.
      - serious

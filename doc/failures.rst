@@ -62,3 +62,15 @@ stages then ran to the rails, the sequencer saw 12 equal decisions and re-seeded
 seed started the map. The precharge input is now held off in the core, so the CMFB refreshes from the
 shorted outputs through the hold cycles, and the wake-up bench's first valid bit also requires the
 output common mode within 10 mV of its final value.
+
+Stage B left its hold one cycle early
+-------------------------------------
+
+After the CMFB fix the seeds still failed: the loop ran to a rail after every seed. Stage B was meant
+to stay in its sample configuration, outputs shorted, through the seed cycle, so that A samples zero.
+B's hold latch is transparent while ph2 is high, and ph2 only falls a few ns after the rising clk edge,
+later than the sequencer's flip-flops change hold_b. The latch therefore takes the value of the new
+cycle, and a hold_b planned one cycle ahead released B one cycle early. A then sampled B's residue of
+0.55 V, and seed, DAC and residue together put A's first residue beyond Vr. hold_b is now simply
+hold or seed of the current cycle. The latch still depends on ph2 falling after hold_b changes, a race
+with a margin of 2 to 5.6 ns in the phase generator bench, which stays listed.

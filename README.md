@@ -29,7 +29,45 @@ It re-seeds after 12 equal decisions in a row, which only an escaped loop gives.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (xschem leaf cells with junction areas, hand-written
+stage and core with estimated wire loads), run by `signoff sim signoff/fraying_map.toml BENCH` on
+2026-12-22 with the committed sources. Nothing is drawn or extracted yet, and no figure comes from
+a model.
+
+| row | limit | typical | slow | fast |
+|---|---|---|---|---|
+| stage slope | 1.90 to 1.98 | 1.9147 | not measured (1) | 1.9127 |
+| swing margin, mV | at least 100 | 277.1 | not measured (1) | -71.1 (unmet) |
+| settle error, mV | at most 2 | 0.028 | see pending | see pending |
+| DM phase margin, deg | at least 60 | 78.9 | 87.7 | 72.8 |
+| CM phase margin, deg | at least 45 | 60.6 | 66.7 | 55.3 |
+| divergence, cycles | at most 16 | 10 | not measured (2) | 12 |
+| power-down current, nA | at most 200 | 10.9 | not measured (2) | 139.8 |
+| loop bit rate, Mbit/s | at least 2.0 | not measured (1) | | |
+| loop supply current, uA | at most 30 | not measured (1) | | |
+| wake-up first valid bit, us | at most 20 | not measured (1) | not measured (1) | 17.15 |
+| wake-up bit rate, Mbit/s | at least 2.0 | not measured (1) | not measured (1) | 2.0 |
+
+(1) ngspice stopped with "timestep too small". The stage bench stops at slow, the loop and wake-up
+benches at typical at 22.8 us, the wake-up bench at slow at 71.8 us. (2) The operating point at slow failed.
+
+At fast the whole circuit with its sequencer wakes up, seeds and runs the map through both enables
+of the wake-up bench with every bit counted.
+
+The stage bench at typical also gives a comparator threshold of 0.0 mV with a 1.0 mV band in which the
+decision depends on the previous cycle, a residue offset of 0.001 mV and an escape share of 0.0001 of
+the room. Under mismatch (24 fixed-seed samples at typical, whole CI rehearsal on a clean clone), 7 of
+the 14 samples that finished gave figures (slope 1.9127 to 1.9164, swing margin 272 to 292 mV, escape
+share at most 0.136) and 7 stopped with "timestep too small". The phase generator's own bench at
+typical gives a non-overlap of 8.6 ns, an early-phase lead of 3.3 ns, an output-short delay of 58 ns,
+1.21 uA from avdd and 9.9 nA in power-down.
+
+Bench CPU times on one thread at typical: stage 7 min, settle 8 min, stability 2 s, divergence
+7 min, powerdown 2 min, wakeup about 15 min. The loop bench had not finished 149 us in 30 minutes with
+reltol 1e-4 and stopped at 22.8 us with 1e-3.
+
+The rows of the model, the sequencer's bench and flow, the drawn stage and the measurement are not
+built yet. Everything open stands in `signoff/pending` with its reason.
 
 ## Ports
 
