@@ -24,8 +24,10 @@ ren en_src en 1k
 xhost avdd dvdd 0 vbench clk_in en rst_n clk ibias_host pd hold hold_b seed dec_a dec_b valid b1 b0 host
 xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core
 
-* decisions and bit counts only: a looser relative tolerance halves the run time
-.options reltol=1e-3
+* Decisions and bit counts only: a looser relative tolerance halves the run time. 0.1 fF from every
+* node to ground, far below any wire load, lets ngspice through the bias start-up steps where it
+* otherwise stops with "timestep too small".
+.options reltol=1e-3 cshunt=1e-16
 
 .control
 save v(xcore.outp_a) v(xcore.outn_a) v(xcore.outp_b) v(xcore.outn_b) v(dec_a) v(dec_b)

@@ -10,7 +10,7 @@ set periods 128
 
 set table [bits::read_table [file join $folder loop.data]]
 set edges [expr {int(([lindex [bits::column $table time] end] - $first_edge) / $period)}]
-set first [bits::first_valid_edge $table $first_edge $period $edges $avdd $dvdd 0]
+set first [bits::first_valid_edge $table $first_edge $period $edges $avdd $dvdd 2]
 if {$first < 0} { error "valid never rose" }
 if {$first + $periods >= $edges} { error "the run ends before $periods valid periods" }
 

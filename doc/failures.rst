@@ -74,3 +74,14 @@ cycle, and a hold_b planned one cycle ahead released B one cycle early. A then s
 0.55 V, and seed, DAC and residue together put A's first residue beyond Vr. hold_b is now simply
 hold or seed of the current cycle. The latch still depends on ph2 falling after hold_b changes, a race
 with a margin of 2 to 5.6 ns in the phase generator bench, which stays listed.
+
+Whole-circuit transients still stop (open)
+------------------------------------------
+
+With the phase generator's header gone, the stage bench at typical and fast, the wake-up bench at fast
+and the divergence bench at typical and fast run to the end, but the stage bench at slow, half of the
+finished mismatch samples, the loop and wake-up benches at typical (22.8 us) and the wake-up bench at
+slow (71.8 us) still stop with "timestep too small", and the divergence and power-down benches at slow
+fail their operating point. Every report names an ibias node, which points at the bias cell's input
+branch (a short power-down switch in series with the vbn diode) rather than at the bench mirror. This
+is not fixed yet and stands in the pending list.

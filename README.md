@@ -38,21 +38,22 @@ a model.
 |---|---|---|---|---|
 | stage slope | 1.90 to 1.98 | 1.9147 | not measured (1) | 1.9127 |
 | swing margin, mV | at least 100 | 277.1 | not measured (1) | -71.1 (unmet) |
-| settle error, mV | at most 2 | 0.028 | see pending | see pending |
+| settle error, mV | at most 2 | 0.028 | not measured (1) | 1.40 |
 | DM phase margin, deg | at least 60 | 78.9 | 87.7 | 72.8 |
 | CM phase margin, deg | at least 45 | 60.6 | 66.7 | 55.3 |
 | divergence, cycles | at most 16 | 10 | not measured (2) | 12 |
 | power-down current, nA | at most 200 | 10.9 | not measured (2) | 139.8 |
 | loop bit rate, Mbit/s | at least 2.0 | not measured (1) | | |
 | loop supply current, uA | at most 30 | not measured (1) | | |
-| wake-up first valid bit, us | at most 20 | not measured (1) | not measured (1) | 17.15 |
-| wake-up bit rate, Mbit/s | at least 2.0 | not measured (1) | not measured (1) | 2.0 |
+| wake-up first valid bit, us | at most 20 | 17.15 | not measured (1) | not measured (1) |
+| wake-up bit rate, Mbit/s | at least 2.0 | 2.0 | not measured (1) | not measured (1) |
 
-(1) ngspice stopped with "timestep too small". The stage bench stops at slow, the loop and wake-up
-benches at typical at 22.8 us, the wake-up bench at slow at 71.8 us. (2) The operating point at slow failed.
+(1) ngspice stopped with "timestep too small": the stage bench at slow, the wake-up bench at slow
+(13.3 us) and at fast (4.8 us), the settle bench at slow (10.3 us). (2) The operating point at slow failed.
 
-At fast the whole circuit with its sequencer wakes up, seeds and runs the map through both enables
-of the wake-up bench with every bit counted.
+In the wake-up bench at typical the whole circuit with its sequencer wakes up, seeds and runs the
+map through both enables with every bit counted. Before cshunt was added to the loop and wake-up
+benches, the wake-up bench gave the same figures at fast and stopped at typical.
 
 The stage bench at typical also gives a comparator threshold of 0.0 mV with a 1.0 mV band in which the
 decision depends on the previous cycle, a residue offset of 0.001 mV and an escape share of 0.0001 of
