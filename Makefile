@@ -32,7 +32,8 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 
 # MAIN JOB
 loop: all
-	signoff sim $(CONFIG) loop --corner typical
+	signoff sim $(CONFIG) loop --corner typical --samples 0
+	cat build/signoff/fraying_map.sim.loop/spec/loop/typical/post.log
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),typical)

@@ -83,5 +83,8 @@ and the divergence bench at typical and fast run to the end, but the stage bench
 finished mismatch samples, the loop and wake-up benches at typical (22.8 us) and the wake-up bench at
 slow (71.8 us) still stop with "timestep too small", and the divergence and power-down benches at slow
 fail their operating point. Every report names an ibias node, which points at the bias cell's input
-branch (a short power-down switch in series with the vbn diode) rather than at the bench mirror. This
-is not fixed yet and stands in the pending list.
+branch (a short power-down switch in series with the vbn diode) rather than at the bench mirror. With
+cshunt (0.1 fF from every node to ground, far below any wire load) the loop and wake-up benches get
+through at typical, and the loop runs its 149 us in 15.5 minutes, but the wake-up bench then stops at
+slow and fast. The other benches keep the project's options until the cause in the bias input branch
+is found, and every row that stops stands in the pending list.

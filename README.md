@@ -43,15 +43,17 @@ a model.
 | CM phase margin, deg | at least 45 | 60.6 | 66.7 | 55.3 |
 | divergence, cycles | at most 16 | 10 | not measured (2) | 12 |
 | power-down current, nA | at most 200 | 10.9 | not measured (2) | 139.8 |
-| loop bit rate, Mbit/s | at least 2.0 | not measured (1) | | |
-| loop supply current, uA | at most 30 | not measured (1) | | |
+| loop bit rate, Mbit/s | at least 2.0 | 2.0000 | | |
+| loop supply current, uA | at most 30 | 26.81 | | |
 | wake-up first valid bit, us | at most 20 | 17.15 | not measured (1) | not measured (1) |
 | wake-up bit rate, Mbit/s | at least 2.0 | 2.0 | not measured (1) | not measured (1) |
 
 (1) ngspice stopped with "timestep too small": the stage bench at slow, the wake-up bench at slow
 (13.3 us) and at fast (4.8 us), the settle bench at slow (10.3 us). (2) The operating point at slow failed.
 
-In the wake-up bench at typical the whole circuit with its sequencer wakes up, seeds and runs the
+In the loop bench at typical the core wakes up, is seeded and runs the map for 128 cycles after the
+first valid pair: all 256 bits count (2.0000 Mbit/s) and avdd with ibias draws 26.81 uA. `make loop`
+prints those bits. In the wake-up bench at typical the whole circuit with its sequencer wakes up, seeds and runs the
 map through both enables with every bit counted. Before cshunt was added to the loop and wake-up
 benches, the wake-up bench gave the same figures at fast and stopped at typical.
 
@@ -64,8 +66,8 @@ typical gives a non-overlap of 8.6 ns, an early-phase lead of 3.3 ns, an output-
 1.21 uA from avdd and 9.9 nA in power-down.
 
 Bench CPU times on one thread at typical: stage 7 min, settle 8 min, stability 2 s, divergence
-7 min, powerdown 2 min, wakeup about 15 min. The loop bench had not finished 149 us in 30 minutes with
-reltol 1e-4 and stopped at 22.8 us with 1e-3.
+7 min, powerdown 2 min, wakeup about 15 min. The loop bench runs 149 us in 15.5 minutes with reltol 1e-3 and
+cshunt 0.1 fF; it had not finished in 30 minutes with reltol 1e-4.
 
 The rows of the model, the sequencer's bench and flow, the drawn stage and the measurement are not
 built yet. Everything open stands in `signoff/pending` with its reason.
