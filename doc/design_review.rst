@@ -40,9 +40,11 @@ row stands in ``signoff/pending``.
    * - R4
      - The power-down row failed on the plan's own numbers, with the bench's ibias reference on avdd.
      - serious
-     - Bench reference leg on its own supply, phase logic behind a pd header with every switch gate
-       clamped open, dvdd signals entering through avdd inverters.
-     - ``powerdown`` bench, dvdd 50 mV below avdd, counting the avdd pin and ibias.
+     - Bench reference leg on its own supply, dvdd signals entering through avdd inverters. The
+       phase generator holds every switch gate open through logic gated by pd (its header stopped
+       every transient, see ``doc/failures.rst``).
+     - ``powerdown`` bench, dvdd 50 mV below avdd, counting the avdd pin and ibias: 139.8 nA at fast.
+       Its operating point fails at slow, which is pending.
    * - R5
      - The other stage's output short closed while a comparator was still deciding.
      - serious
