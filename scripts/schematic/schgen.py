@@ -1,17 +1,5 @@
 """Write a flat xschem schematic from a device list."""
-Z1, Z2 = 0.34, 0.38
-
-def junctions(w, ng):
-    wf = max(w / ng, 0.15)
-    if ng % 2 == 1:
-        a = wf * (Z1 + (ng - 1) / 2 * Z2)
-        p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
-        return a, a, p, p
-    a_s = wf * (2 * Z1 + max(0, (ng - 2) / 2) * Z2)
-    a_d = wf * Z2 / 2 * ng
-    p_s = 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1 + max(ng - 2, 0) / 2 * Z2)
-    p_d = 2 * (wf * ng / 2 + ng / 2 * Z2)
-    return a_s, a_d, p_s, p_d
+from sheet import junctions
 
 def fmt(x):
     s = ('%.4f' % x).rstrip('0').rstrip('.')
