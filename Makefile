@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists schematics rtl loop test signoff sim clean
+.PHONY: all netlists rtl loop test signoff sim clean
 
 all: netlists rtl
 
@@ -17,11 +17,6 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
-
-# SCHEMATICS
-# the leaf schematics are written by their generators; make schematics rewrites them in place
-schematics:
-	for cell in $(CELLS); do python3 scripts/schematic/$$cell.py xschem/$$cell.sch; done
 
 # SEQUENCER
 rtl: build/rtl/sequencer.vvp
