@@ -13,7 +13,7 @@ module sequencer #(
   input  logic       dec_b,            // stage B comparator, latched at clk rise
   output logic       pd,
   output logic       hold,
-  output logic       hold_b,           // stage B hold: hold | seed
+  output logic       hold_b,           // stage B hold: hold | seed, half a cycle early
   output logic       seed,
   output logic       valid,
   output logic [1:0] bits
@@ -34,6 +34,7 @@ module sequencer #(
   logic       en_meta, en_sync;
   logic       dec_b_fall;
   logic       pd_q, hold_q, hold_b_q, seed_q, valid_q;
+  logic       hold_b_next;
 
   // EN SYNCHRONISER
   // Cleared by en low without a clock, so pd and valid follow a falling en even when clk stops right after it.
@@ -117,16 +118,37 @@ module sequencer #(
     if (!rst_n) begin
       pd_q     <= 1'b1;
       hold_q   <= 1'b1;
-      hold_b_q <= 1'b1;
       seed_q   <= 1'b0;
       valid_q  <= 1'b0;
     end else begin
       pd_q     <= (state_next == OFF);
       hold_q   <= (state_next == OFF) || (state_next == HOLD);
-      hold_b_q <= (state_next == OFF) || (state_next == HOLD) || (state_next == SEED);
       seed_q   <= (state_next == SEED);
       valid_q  <= (state_next == RUN);
     end
+  end
+
+  // STAGE B HOLD
+  // Stage B's hold latch is transparent while clk is low and closes at the rising edge that starts its
+  // amplify phase, so hold_b is registered on the falling edge before it. Whether the next state holds B
+  // depends on state, count and en_sync only, which are settled by then; the escape count, which needs
+  // this cycle's dec_a, only leads to PRESEED, in which B is not held.
+  always_comb begin
+    hold_b_next = 1'b0;
+    if (!en_sync) hold_b_next = 1'b1;
+    else begin
+      case (state)
+        OFF:     hold_b_next = 1'b1;
+        HOLD:    hold_b_next = 1'b1;
+        PRESEED: hold_b_next = 1'b1;
+        default: hold_b_next = 1'b0;
+      endcase
+    end
+  end
+
+  always_ff @(negedge clk or negedge rst_n) begin
+    if (!rst_n) hold_b_q <= 1'b1;
+    else        hold_b_q <= hold_b_next;
   end
 
   assign pd     = pd_q | ~en_sync;

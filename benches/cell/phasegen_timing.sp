@@ -4,8 +4,7 @@ phasegen timing, supply and power-down current
 .include sg13g2_stdcell.spice
 .lib cornerMOSlv.lib mos_tt
 .lib cornerCAP.lib cap_typ
-.temp 27
-.param vsup=1.2
+.param vsup={vdd}
 .param vdig={vsup-0.05}
 .csparam vsup={vsup}
 .options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e12
@@ -15,17 +14,19 @@ vavdd avdd 0 {vsup}
 vdvdd dvdd 0 {vdig}
 
 * CLOCK AND SEQUENCER FLOPS
-* rising edges at k us + 100 ns; pd falls at edge 2, hold at edge 5, hold_b at edge 6, seed is high for edge 5 only
+* rising edges at k us + 100 ns; pd falls at edge 2, hold at edge 5, seed is high for edge 5 only, and
+* hold_b falls at the falling edge after edge 5, from a flop on the inverted clock as in the sequencer
 vclk clk_raw 0 pulse(0 {vdig} 100n 200p 200p 499.8n 1u)
 rclk clk_raw clk_src 1k
 xbclk clk clk_src dvdd 0 sg13g2_buf_1
 vdpd d_pd 0 pwl(0 {vdig} 1.6u {vdig} 1.601u 0)
 vdhold d_hold 0 pwl(0 {vdig} 4.6u {vdig} 4.601u 0)
-vdholdb d_holdb 0 pwl(0 {vdig} 5.6u {vdig} 5.601u 0)
+vdholdb d_holdb 0 pwl(0 {vdig} 5.35u {vdig} 5.351u 0)
 vdseed d_seed 0 pwl(0 0 4.6u 0 4.601u {vdig} 5.6u {vdig} 5.601u 0)
 xfpd pd pd_n clk d_pd dvdd dvdd 0 sg13g2_dfrbp_1
 xfhold hold hold_n clk d_hold dvdd dvdd 0 sg13g2_dfrbp_1
-xfholdb hold_b hold_b_n clk d_holdb dvdd dvdd 0 sg13g2_dfrbp_1
+xclkn clk_n clk dvdd 0 sg13g2_inv_1
+xfholdb hold_b hold_b_n clk_n d_holdb dvdd dvdd 0 sg13g2_dfrbp_1
 xfseed seed seed_n clk d_seed dvdd dvdd 0 sg13g2_dfrbp_1
 
 xdut avdd 0 clk pd hold hold_b seed pdx pdxb ph1 ph1b ph2 ph2b
@@ -92,7 +93,7 @@ meas tran smpa_tf trig v(smp_a) val=vhi fall=1 td=7.5u targ v(smp_a) val=vlo fal
 meas tran smpba_tr trig v(smpb_a) val=vlo rise=1 td=7.5u targ v(smpb_a) val=vhi rise=1 td=7.5u
 
 * hold_b released at the edge of 6.1 us must be taken before phase 2 closes
-meas tran holdb_f when v(hold_b)=vh fall=1 td=6u
+meas tran holdb_f when v(hold_b)=vh fall=1 td=5u
 meas tran ph2_f10 when v(ph2)=vh fall=1 td=6u
 
 * levels in power-down, during hold and after
