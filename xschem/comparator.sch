@@ -43,7 +43,7 @@ C {lab_pin.sym} 460 -500 0 0 {name=l11 sig_type=std_logic lab=strb}
 N 520 -500 540 -500 {lab=avdd}
 C {lab_pin.sym} 540 -500 0 1 {name=l12 sig_type=std_logic lab=avdd}
 T {L=0.3u: PMOS leaks less when longer} 440 -440 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MINP l=1.5u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=0.57p ps=7.36u pd=3.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=MINP l=1.5u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=1.59p ad=1.14p ps=11.12u pd=7.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 420 -330 420 -350 {lab=tail}
 C {lab_pin.sym} 420 -350 0 1 {name=l13 sig_type=std_logic lab=tail}
 N 420 -270 420 -250 {lab=x1}
@@ -52,8 +52,8 @@ N 380 -300 360 -300 {lab=inp}
 C {lab_pin.sym} 360 -300 0 0 {name=l15 sig_type=std_logic lab=inp}
 N 420 -300 440 -300 {lab=avdd}
 C {lab_pin.sym} 440 -300 0 1 {name=l16 sig_type=std_logic lab=avdd}
-T {4.5 um2 each, 1.5 mV pair sigma} 340 -240 0 0 0.15 0.15 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MINN l=1.5u w=3u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X as=1.02p ad=0.57p ps=7.36u pd=3.76u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+T {9 um2 each, 1.0 mV pair sigma} 340 -240 0 0 0.15 0.15 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 600 -300 0 0 {name=MINN l=1.5u w=6u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X as=1.59p ad=1.14p ps=11.12u pd=7.52u format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 N 620 -330 620 -350 {lab=tail}
 C {lab_pin.sym} 620 -350 0 1 {name=l17 sig_type=std_logic lab=tail}
 N 620 -270 620 -250 {lab=x2}

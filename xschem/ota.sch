@@ -29,36 +29,37 @@ C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=avdd}
 T {tail 4 uA, 8 vbp units} 60 -40 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} -100 150 0 0 {name=M1 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-as=4.24p ad=3.04p ps=26.12u pd=17.52u
+C {sg13g2_pr/sg13_lv_pmos.sym} -100 150 0 0 {name=M1 l=0.75u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+as=6.36p ad=4.56p ps=38.12u pd=25.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 120 0 0 {name=l5 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -80 180 0 0 {name=l6 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -120 150 0 0 {name=l7 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -80 150 0 0 {name=l8 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 100 150 0 0 {name=M2 l=0.5u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
-as=4.24p ad=3.04p ps=26.12u pd=17.52u
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 150 0 0 {name=M2 l=0.75u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
+as=6.36p ad=4.56p ps=38.12u pd=25.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 120 120 0 0 {name=l9 sig_type=std_logic lab=tail}
 C {lab_pin.sym} 120 180 0 0 {name=l10 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 80 150 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 150 0 0 {name=l12 sig_type=std_logic lab=avdd}
-T {W/L 32 for gm at 2 uA, 8 um2 for offset} 160 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 300 0 0 {name=M3 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.06p ad=0.76p ps=8.12u pd=5.52u
+T {W/L 32 for gm at 2 uA, 18 um2 for offset} 160 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 300 0 0 {name=M3 l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 270 0 0 {name=l13 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -80 330 0 0 {name=l14 sig_type=std_logic lab=avss}
 C {lab_pin.sym} -120 300 0 0 {name=l15 sig_type=std_logic lab=ldg}
 C {lab_pin.sym} -80 300 0 0 {name=l16 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M4 l=2u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X
-as=1.06p ad=0.76p ps=8.12u pd=5.52u
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M4 l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 120 270 0 0 {name=l17 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 120 330 0 0 {name=l18 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 80 300 0 0 {name=l19 sig_type=std_logic lab=ldg}
 C {lab_pin.sym} 120 300 0 0 {name=l20 sig_type=std_logic lab=avss}
-T {loads 2 uA, 4:1 mirror of M9} 160 280 0 0 0.2 0.2 {}
+T {loads 2 uA, 3.4:1 mirror of M9 with M10's unit current off it} 160 280 0 0 0.2 0.2 {}
+T {L=4u, W/L 1/2: their offset share goes as 1/L in strong inversion; longer slows the CM loop} 160 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M11 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.38p ps=5.36u pd=2.76u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -66,8 +67,8 @@ C {lab_pin.sym} 520 -30 0 0 {name=l21 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 520 30 0 0 {name=l22 sig_type=std_logic lab=ldg}
 C {lab_pin.sym} 480 0 0 0 {name=l23 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 520 0 0 0 {name=l24 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=M9 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.34p ad=0.34p ps=2.68u pd=2.68u
+C {sg13g2_pr/sg13_lv_nmos.sym} 420 300 0 0 {name=M9 l=4u w=0.58u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.197p ad=0.197p ps=1.84u pd=1.84u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 440 270 0 0 {name=l25 sig_type=std_logic lab=ldg}
 C {lab_pin.sym} 440 330 0 0 {name=l26 sig_type=std_logic lab=avss}
