@@ -5,6 +5,11 @@ set folder [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : "."}]
 set avdd $env(SIGNOFF_VDD)
 set table [bits::read_table [file join $folder divergence.data]]
 
-# Rising clk edges at k us: dec_a is read there, dec_b half a period later.
-set cycles [bits::divergence $table 1e-6 1e-6 20 $avdd]
+# Counted from the seed cycle: rising clk edges at 7.25 us + k us read dec_a, falling edges dec_b.
+set seeded 7.25e-6
+set cycles [bits::divergence $table $seeded 1e-6 16 $avdd]
+set apart [bits::residue_divergence $table $seeded 1e-6 16 0.010]
+
+# residue_cycles, the cycle in which the residues first lie 10 mV apart, shows where the 1 mV went
+puts "residue_cycles = $apart"
 puts "cycles = $cycles"

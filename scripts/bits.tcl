@@ -130,3 +130,18 @@ proc bits::divergence {table first_edge period edges avdd} {
     }
     return [expr {$edges + 1}]
 }
+
+# Cycles until the two loops' residues lie more than limit apart: cycle k (k = 1 ..) holds stage A's
+# residue at the end of the amplify phase that ends at rising edge k - 1 and stage B's at the falling
+# edge after it. None apart gives edges + 1.
+proc bits::residue_divergence {table first_edge period edges limit} {
+    for {set k 0} {$k < $edges} {incr k} {
+        set rise [expr {$first_edge + $k * $period}]
+        foreach {name t} [list a [expr {$rise - 10e-9}] b [expr {$rise + $period / 2.0 - 10e-9}]] {
+            set one [bits::at $table res_${name}1 $t]
+            set two [bits::at $table res_${name}2 $t]
+            if {abs($two - $one) > $limit} { return [expr {$k + 1}] }
+        }
+    }
+    return [expr {$edges + 1}]
+}
