@@ -5,7 +5,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 export PDK ?= ihp-sg13g2
 
-.PHONY: all netlists rtl loop test signoff sim clean
+.PHONY: all netlists rtl loop test signoff sim review crossings clean
 
 all: netlists rtl
 
@@ -32,6 +32,25 @@ loop: all
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),typical)
+
+# REVIEW RUNS
+# whole-circuit cases too long for CI: the escape at typical and slow, the long power-down at fast
+REVIEW := build/review.toml
+
+review: all
+	sed '/^# FAULTS/,$$d' $(CONFIG) > $(REVIEW)
+	cat benches/review/benches.toml >> $(REVIEW)
+	signoff sim $(REVIEW) escape --corner typical,slow --samples 0
+	signoff sim $(REVIEW) longpd --corner fast --samples 0
+
+# CROSSINGS
+# fast and hot at 1.08 V, slow and hot, fast and cold, and passives against transistors, on each
+# block's shortest bench
+CROSSINGS := build/crossings.toml
+
+crossings: all
+	{ echo 'include = "benches/crossings/corners.toml"'; sed -n '/^\[library\]/,/^# FAULTS/p' $(CONFIG) | sed '/^# FAULTS/d'; cat benches/crossings/benches.toml; } > $(CROSSINGS)
+	signoff sim $(CROSSINGS) phasegen stability stage settle powerdown --samples 0
 
 # TESTS
 test: all
