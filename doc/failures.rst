@@ -72,8 +72,15 @@ B's hold latch is transparent while ph2 is high, and ph2 only falls a few ns aft
 later than the sequencer's flip-flops change hold_b. The latch therefore takes the value of the new
 cycle, and a hold_b planned one cycle ahead released B one cycle early. A then sampled B's residue of
 0.55 V, and seed, DAC and residue together put A's first residue beyond Vr. hold_b is now simply
-hold or seed of the current cycle. The latch still depends on ph2 falling after hold_b changes, a race
-with a margin of 2 to 5.6 ns in the phase generator bench, which stays listed.
+hold or seed of the current cycle. The latch still depended on ph2 falling after hold_b changes, a race
+with a margin of 2 to 5.6 ns in the phase generator bench.
+
+The race is gone now. The sequencer registers hold_b on the falling clock edge, half a cycle before
+the rising edge at which B's latch closes. Whether the next cycle holds B depends only on the state,
+the count and the synchronised enable, which are settled then; the escape count, which needs the
+decision of the same cycle, only leads to the pre-seed state, in which B is not held. The phase
+generator bench, with its hold_b flop on the inverted clock, gives a margin of 505 ns at slow, 85 C,
+1.08 V (make crossings).
 
 Whole-circuit transients still stop (open)
 ------------------------------------------
@@ -88,3 +95,30 @@ cshunt (0.1 fF from every node to ground, far below any wire load) the loop and 
 through at typical, and the loop runs its 149 us in 15.5 minutes, but the wake-up bench then stops at
 slow and fast. The other benches keep the project's options until the cause in the bias input branch
 is found, and every row that stops stands in the pending list.
+
+Divergence bench lost its starting difference
+---------------------------------------------
+
+The divergence bench gave 10 cycles at typical where a 1 mV difference grown by k^2 a cycle needs
+about 5. Saving the residues of both loops showed why: the 1 mV set on stage B by an initial condition
+was there at the first decision, but stage A's outputs sat at 3 mV from ground for the first two
+cycles, because its switched-capacitor CMFB came out of the operating point with its capacitors in an
+arbitrary state and railed the output common mode. A amplified nothing, B then amplified A's zero in
+both loops alike, and the difference was gone. What later diverged was numerical noise. The bench now
+runs the wake-up sequence of the sequencer from bench sources (six hold cycles, then the seed), and a
+charge of 0.065 fC into the summing nodes of the second loop's stage A during the seed sets its seeded
+residue 1 mV above the first loop's. It prints the cycle in which the residues first lie 10 mV apart
+beside the cycle in which the decisions differ.
+
+Residue offset under mismatch spent the room
+--------------------------------------------
+
+Twelve mismatch samples at typical gave residue offsets from -5.7 to +9.3 mV, about 4.5 mV sigma, and
+escape shares up to 0.45. The kit's mismatch (2.2 mV um for PMOS and 3.9 mV um for NMOS threshold,
+per device) gives 1.1 mV sigma for the OTA's 16 um / 0.5 um input pair and 1.95 mV for its 4 um / 2 um
+loads, which at a load-to-pair gm ratio of about 0.7 adds 1.3 mV. Divided by the feedback factor of
+0.4 that is 4.3 mV at the residue, as measured. The loads' share goes with their gm over their area,
+which in strong inversion falls as 1/L, so they are now 2 um / 4 um (W/L 1/2, strongly inverted) and
+their mirror diode 0.58 um / 4 um; the input pair keeps W/L 32 at 24 um / 0.75 um. The comparator's
+input pair doubled to 6 um / 1.5 um. Longer loads than 4 um put more gate on the CMFB's load-gate node
+and cut the CM phase margin to 37 degrees (tried at 8 um), so 4 um is where the CMFB allows.
