@@ -30,15 +30,15 @@ xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core
 
 .control
 save v(xcore.outp_a) v(xcore.outn_a) v(xcore.outp_b) v(xcore.outn_b) v(dec_a) v(dec_b)
-+ v(valid) v(b0) v(b1) i(viavdd) i(viib)
++ v(valid) v(b0) v(b1) v(seed) i(viavdd) i(viib)
 tran 5n 81u 0 10n
 let res_a = v(xcore.outp_a) - v(xcore.outn_a)
 let res_b = v(xcore.outp_b) - v(xcore.outn_b)
 let cm_a = (v(xcore.outp_a) + v(xcore.outn_a)) / 2
 let q_avdd = integ(i(viavdd) + i(viib))
-linearize res_a res_b cm_a v(dec_a) v(dec_b) v(valid) v(b0) v(b1) q_avdd
+linearize res_a res_b cm_a v(dec_a) v(dec_b) v(valid) v(b0) v(b1) v(seed) q_avdd
 set wr_vecnames
 set wr_singlescale
-wrdata wakeup.data res_a res_b cm_a v(dec_a) v(dec_b) v(valid) v(b0) v(b1) q_avdd
+wrdata wakeup.data res_a res_b cm_a v(dec_a) v(dec_b) v(valid) v(b0) v(b1) v(seed) q_avdd
 .endc
 .end
