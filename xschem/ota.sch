@@ -128,6 +128,10 @@ C {sg13g2_pr/cap_cmim.sym} 1600 200 0 0 {name=C2 model=cap_cmim w=18u l=18u m=1 
 C {lab_pin.sym} 1600 170 0 0 {name=l55 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1600 230 0 0 {name=l56 sig_type=std_logic lab=outn}
 T {Cc 0.49 pF} 1660 180 0 0 0.2 0.2 {}
+T {At the start of amplify the DAC step on Cs1 reaches the outputs through Cf before the OTA answers,} 1660 220 0 0 0.2 0.2 {}
+T {so they first jump by about a fifth of the step, either way. They then slew at 4 to 5 V/us on} 1660 240 0 0 0.2 0.2 {}
+T {the tail current into Cc and overshoot by some 40 mV before settling. The kick and the overshoot} 1660 260 0 0 0.2 0.2 {}
+T {are part of the residue peak that the swing margin holds.} 1660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CM1 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l57 sig_type=std_logic lab=ap}
 C {lab_pin.sym} 0 630 0 0 {name=l58 sig_type=std_logic lab=ctl}
