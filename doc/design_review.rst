@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
-They worked concrete cases by hand. The table keeps each finding, the fix that is now in the design
-and the bench, run or fault that covers it. "Pending" means the covering run is not built yet and the
-row stands in ``signoff/pending``.
+They worked concrete cases by hand. The first whole circuit was then read and run on a clean clone,
+and its findings are the rows C1 to C10. The table keeps each finding, the fix that is now in the
+design and the bench, run or fault that covers it. "Pending" means the covering run is not built yet
+or still fails, and the row stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -96,3 +97,42 @@ row stands in ``signoff/pending``.
      - en clears the synchroniser asynchronously, so pd and valid follow a falling en without a clock,
        and the next enable runs the whole sequence.
      - ``rtl/sequencer.sv``. Pending: the sequencer bench case that stops clk after en falls.
+   * - C4
+     - Twelve mismatch samples at typical gave residue offsets of about 4.5 mV sigma and escape shares
+       up to 0.45, so a six-sigma part used more than the room.
+     - serious
+     - OTA loads 2 um / 4 um (strong inversion, their offset share falls as 1/L), input pair 24 um /
+       0.75 um, comparator pair 6 um / 1.5 um. The estimate from the kit's mismatch is 3.2 mV sigma at
+       the residue, against 4.3 mV before. Offset storage stays the fallback.
+     - Project row ``escape_share_slow``: the stage bench at slow over 24 samples, three sigma of the
+       escape share at most 0.5.
+   * - C6
+     - The five schematics were written by scripts and compared with their output in the tests.
+     - style
+     - The ``.sch`` files are the sources, edited in xschem or by hand; the generators and their test
+       are gone.
+     - ``make netlists`` reads the schematics; the Cf fault patch applies to ``mdac.sch``.
+   * - C7
+     - Divergence took 10 cycles at typical where k^2 growth needs about 5.
+     - minor
+     - The bench lost the 1 mV: stage A's CMFB came out of the operating point railed and A amplified
+       nothing for two cycles. The bench now runs the wake-up sequence and sets the second loop's
+       seeded residue 1 mV higher by a charge into A's summing nodes (``doc/failures.rst``).
+     - ``divergence`` bench, which also prints ``residue_cycles``, the cycle in which the residues
+       first lie 10 mV apart.
+   * - C8
+     - When the output short opens the output first kicks, then slews at about 5 V/us and overshoots
+       before settling some 300 ns into the phase.
+     - minor
+     - The kick is the DAC step on Cs1 fed through Cf to the outputs before the OTA answers; slew is
+       the tail current into Cc. Noted on the OTA schematic. Both lie inside the residue peak.
+     - ``stage`` bench (the swing margin holds the peak of every amplify phase) and ``settle`` bench at
+       slow with its margin in the README.
+   * - C9
+     - Stage B's hold latch took hold_b only because ph2 fell 2 to 5.6 ns after the flip-flops changed
+       it.
+     - serious
+     - The sequencer registers hold_b on the falling clock edge, half a cycle before B's latch closes.
+     - Project row ``seed_hold_b`` on the ``wakeup`` bench at every corner (B's residue in the seed
+       cycle, about 550 mV if released early); the phase generator bench gives a margin of 502 to
+       505 ns at the crossing corners (``make crossings``).
