@@ -4,10 +4,11 @@ CONFIG   := signoff/fraying_map.toml
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 
 export PDK ?= ihp-sg13g2
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl loop test signoff sim clean
+.PHONY: all netlists rtl layout loop test signoff sim clean
 
-all: netlists rtl
+all: netlists rtl layout
 
 # NETLISTS
 # xschem wants a user folder even with an empty HOME; each cell is netlisted on its own
@@ -17,6 +18,20 @@ build/netlist/%.spice: xschem/%.sch
 	@mkdir -p $(@D) $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o $(@D) $<
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
+
+# STAGE LAYOUT
+# The LVS schematic is the stage without its estimated wire loads, with the three leaf cells in the same file
+layout: build/gds/stage.gds build/netlist/stage_lvs.spice
+
+build/gds/stage.gds: scripts/layout/stage.py spice/stage.spice build/netlist/ota.spice build/netlist/mdac.spice build/netlist/comparator.spice
+	$(PYTHON_EXE) scripts/layout/stage.py $@
+
+build/netlist/stage_lvs.spice: spice/stage.spice build/netlist/ota.spice build/netlist/mdac.spice build/netlist/comparator.spice
+	cat build/netlist/ota.spice build/netlist/mdac.spice build/netlist/comparator.spice > $@
+	grep -v -i '^cw' spice/stage.spice >> $@
+
+doc/stage_layout.png: scripts/layout/stage.py build/gds/stage.gds
+	$(PYTHON_EXE) scripts/layout/stage.py build/gds/stage.gds --png $@
 
 # SEQUENCER
 rtl: build/rtl/sequencer.vvp

@@ -1,0 +1,664 @@
+import argparse
+import os
+import re
+import sys
+
+import klayout.db as db
+
+KLAYOUT = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "klayout")
+sys.path.append(os.path.join(KLAYOUT, "python"))
+sys.path.append(os.path.join(KLAYOUT, "python", "pycell4klayout-api", "source", "python"))
+import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCell library
+
+# LAYERS
+ACTIV = (1, 0)
+POLY = (5, 0)
+CONT = (6, 0)
+M1 = (8, 0)
+PSD = (14, 0)
+V1 = (19, 0)
+M2 = (10, 0)
+V2 = (29, 0)
+M3 = (30, 0)
+V3 = (49, 0)
+M4 = (50, 0)
+V4 = (66, 0)
+M5 = (67, 0)
+TV1 = (125, 0)
+TM1 = (126, 0)
+NWELL = (31, 0)
+M3_PIN = (30, 2)
+M3_TEXT = (30, 25)
+
+# PITCHES (um)
+DEVICE_GAP = 0.9         # activ to activ, leaves room for the next gate column
+GATE_COLUMN = 0.65
+ROW_WIDTH = 60.0
+TRACK_PITCH = 0.5
+TRUNK_PITCH = 0.5
+CHANNEL_MARGIN = 0.7
+UNIT = 2.6               # MDAC unit capacitor side
+UNIT_PITCH = 4.2         # keeps neighbouring TopMetal1 strips 1.68 apart
+EXIT_GAP = 2.0           # widens the gap after the first dummy column for the summing-node TopVia1
+CAP_GAP = 2.0
+
+SENSITIVE = {"sump", "sumn", "outp", "outn", "inp", "inn", "xcmp_x1", "xcmp_x2", "xcmp_o1", "xcmp_o2",
+             "str", "xcmp_strb"}
+PAIRS = [("xcmp_o1", "xcmp_o2"), ("xcmp_x1", "xcmp_x2"), ("xcmp_o1b", "xcmp_o2b"), ("dp", "dn"),
+         ("xcmp_dp_s", "xcmp_dn_s"), ("inp", "inn"), ("outp", "outn"), ("xota_xp", "xota_xn")]
+GUARD = 2                        # empty tracks on each side of a sensitive net
+LEFT_TRUNKS = ["sump", "sumn"]   # short way from the array to the input pair, clear of the other trunks
+
+PORTS = ("avdd avss inp inn outp outn vbp vbn vcm_in vcm_out smp smpb smpe amp ampb str sht shtb "
+         "ini inib cm1 cm1b cm2 cm2b sd sdb dec").split()
+
+
+# NETLISTS
+def microns(value):
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.e]+)([fpnum]?)", value.lower())
+    return round(float(match.group(1)) * scale.get(match.group(2), 1.0) * 1e6, 4)
+
+
+def read_subcircuits(paths):
+    cells = {}
+    for path in paths:
+        lines = []
+        for line in open(path):
+            line = line.rstrip()
+            if line.startswith("+") and lines:
+                lines[-1] += " " + line[1:]
+            else:
+                lines.append(line)
+        name = None
+        for line in lines:
+            words = line.split()
+            if not words or words[0].startswith("*"):
+                continue
+            if words[0].lower() == ".subckt":
+                name = words[1]
+                cells[name] = {"ports": words[2:], "devices": []}
+            elif words[0].lower() == ".ends":
+                name = None
+            elif name:
+                nodes = [w for w in words[1:] if "=" not in w]
+                params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+                cells[name]["devices"].append((words[0], nodes[:-1], nodes[-1], params))
+    return cells
+
+
+def flatten(cells, top):
+    devices = {}
+    for inst, nodes, cell, _ in cells[top]["devices"]:
+        if cell not in cells:
+            continue
+        mapping = dict(zip(cells[cell]["ports"], nodes))
+        for name, pins, model, params in cells[cell]["devices"]:
+            nets = [mapping.get(p, inst + "_" + p) for p in pins]
+            devices[inst + "." + name] = {"model": model, "nets": nets, "params": params}
+    return devices
+
+
+# DRAWING
+class Layout:
+    def __init__(self):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell("stage")
+        self.pcells = {}
+
+    def box(self, cell, spec, x1, y1, x2, y2):
+        box = db.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        cell.shapes(self.layout.layer(*spec)).insert(box)
+
+    def square(self, cell, spec, x, y, half):
+        self.box(cell, spec, x - half, y - half, x + half, y + half)
+
+    def pcell(self, name, **params):
+        key = (name, tuple(sorted(params.items())))
+        if key not in self.pcells:
+            cell = self.layout.create_cell(name, "SG13_dev", params)
+            if cell is None:
+                raise SystemExit("PCell %s %s was not made" % (name, params))
+            self.pcells[key] = cell
+        return self.pcells[key]
+
+    def shapes(self, cell, spec):
+        region = db.Region(cell.begin_shapes_rec(self.layout.layer(*spec))).merged()
+        return sorted((p.bbox().to_dtype(self.layout.dbu) for p in region.each()),
+                      key=lambda b: (b.left, b.bottom))
+
+    def stack_m5_to_m2(self, cell, x, y):
+        for spec, half in ((V4, 0.095), (M4, 0.2), (V3, 0.095), (M3, 0.2), (V2, 0.095), (M2, 0.2)):
+            self.square(cell, spec, x, y, half)
+
+
+# Each row is its own cell, drawn at y = 0 and placed once the channels below it are sized. A terminal is an M2
+# landing (net, x, y) from which an M2 vertical drops to the net's own M3 track in the channel under the row.
+class Row:
+    def __init__(self, drawing, name):
+        self.drawing = drawing
+        self.cell = drawing.layout.create_cell(name)
+        self.terminals = []
+        self.bottom = 0.0
+        self.top = 0.0
+        self.y = 0.0
+        self.shift = 0.0
+
+    def box(self, spec, *corners):
+        self.drawing.box(self.cell, spec, *corners)
+
+    def square(self, spec, x, y, half):
+        self.drawing.square(self.cell, spec, x, y, half)
+
+    def place(self, pcell, x, y, rotation=0):
+        trans = db.DCplxTrans(1.0, rotation, False, x, y)
+        self.cell.insert(db.DCellInstArray(pcell.cell_index(), trans))
+        return trans
+
+    def extend(self, bottom, top):
+        self.bottom = min(self.bottom, bottom)
+        self.top = max(self.top, top)
+
+
+# TRANSISTOR ROWS
+def draw_mos(row, device, x0):
+    """Places one PCell with its activ at (x0, 0). Gate column on the left (right when mirrored), source and drain
+    pads below."""
+    p = device["params"]
+    kind = "pmos" if "pmos" in device["model"] else "nmos"
+    w, l, ng = microns(p["w"]), microns(p["l"]), int(p.get("ng", "1"))
+    pcell = row.drawing.pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng)
+    trans = row.place(pcell, x0, 0)
+    drain, gate, source, _ = device["nets"]
+
+    activ = row.drawing.shapes(pcell, ACTIV)[0]
+    finger = activ.height()
+    strips = [b for b in row.drawing.shapes(pcell, M1) if b.bottom >= -0.001 and b.top <= finger + 0.001]
+    polys = row.drawing.shapes(pcell, POLY)
+    if len(strips) != ng + 1 or len(polys) != ng:
+        raise SystemExit("unexpected PCell geometry for %s" % device)
+
+    # gate column
+    mirrored = device.get("mirrored", False)
+    right = x0 + activ.width()
+    xg = right + 0.4 if mirrored else x0 - 0.4
+    if mirrored:
+        row.box(POLY, x0 + polys[0].left, finger + 0.10, right + 0.55, finger + 0.40)
+    else:
+        row.box(POLY, x0 - 0.55, finger + 0.10, x0 + polys[-1].right, finger + 0.40)
+    row.square(CONT, xg, finger + 0.25, 0.08)
+    row.box(M1, xg - 0.15, finger + 0.10, xg + 0.15, finger + 0.42)
+    row.square(V1, xg, finger + 0.26, 0.095)
+    row.box(M2, xg - 0.1, finger + 0.42, xg + 0.1, finger)
+    row.terminals.append((gate, xg, finger + 0.42))
+
+    # source and drain pads, alternating from the gate side
+    if mirrored:
+        strips = strips[::-1]
+    for index, strip in enumerate(strips):
+        xc = x0 + strip.center().x
+        row.box(M1, xc - 0.105, -0.45, xc + 0.105, 0.05)
+        row.square(V1, xc, -0.30, 0.095)
+        row.terminals.append((source if index % 2 == 0 else drain, xc, -0.15))
+
+    row.extend(-0.45, finger + 0.42)
+    return right
+
+
+def draw_transistor_row(drawing, name, devices, kind, supply):
+    # Each device owns a 0.65 um gate column on its gate side, and footprints are 0.25 um apart, so a mirrored
+    # half of a row is an exact image of the other half.
+    row = Row(drawing, name)
+    x = 0.55
+    row.axis = None
+    for device in devices:
+        mirrored = device.get("mirrored", False)
+        if mirrored and row.axis is None:
+            row.axis = x - (DEVICE_GAP - GATE_COLUMN) / 2.0
+        x = draw_mos(row, device, x if mirrored else x + GATE_COLUMN) + (GATE_COLUMN if mirrored else 0.0)
+        x += DEVICE_GAP - GATE_COLUMN
+    right = x - DEVICE_GAP + GATE_COLUMN + 0.5
+    height = row.top
+
+    # well tap under the row
+    row.box(ACTIV, 0.0, -1.25, right, -0.95)
+    row.box(M1, 0.0, -1.25, right, -0.95)
+    x = 0.15
+    while x + 0.16 < right - 0.07:
+        row.box(CONT, x, -1.18, x + 0.16, -1.02)
+        x += 0.5
+    row.square(V1, 0.3, -1.10, 0.095)
+    row.terminals.append((supply, 0.3, -0.95))
+    if kind == "pmos":
+        row.box(NWELL, -0.4, -1.6, right + 0.4, height + 0.2)
+        row.box(PSD, 0.6, -0.3, right - 0.2, height - 0.12)
+    else:
+        row.box(PSD, -0.2, -1.43, right + 0.2, -0.77)
+    row.extend(-1.7, height + 0.2)
+    return row
+
+
+# RESISTOR ROWS
+def draw_resistor_row(drawing, name, device):
+    row = Row(drawing, name)
+    p = device["params"]
+    w, l = microns(p["w"]), microns(p["l"])
+    pcell = drawing.pcell("rppd", w="%gu" % w, l="%gu" % l, b=0)
+    trans = row.place(pcell, l + 1.0, 0.0, 90)
+    pads = [trans * b for b in drawing.shapes(pcell, M1)]
+    for net, pad in zip(device["nets"][:2], sorted(pads, key=lambda b: b.left)):
+        c = pad.center()
+        row.square(V1, c.x, c.y, 0.095)
+        row.square(M2, c.x, c.y, 0.2)
+        row.terminals.append((net, c.x, c.y + 0.2))
+    body = trans * pcell.dbbox()
+    row.extend(body.bottom, body.top)
+    return row
+
+
+# CAPACITOR ROWS
+def draw_cap(row, device, x0):
+    """A MIM with its top plate led out below through TopVia1 and both plates stacked down to Metal2."""
+    top_net, bottom_net = device["nets"]
+    side = microns(device["params"]["w"])
+    pcell = row.drawing.pcell("cmim", w="%gu" % side, l="%gu" % side)
+    row.place(pcell, x0, 0.0)
+
+    row.box(TM1, x0 + 0.04, -1.82, x0 + 1.68, 1.0)
+    row.box(M5, x0 + 0.53, -1.52, x0 + 1.19, -0.86)
+    row.square(TV1, x0 + 0.86, -1.19, 0.21)
+    row.drawing.stack_m5_to_m2(row.cell, x0 + 0.86, -1.19)
+    row.terminals.append((top_net, x0 + 0.86, -1.19))
+
+    row.drawing.stack_m5_to_m2(row.cell, x0 + side + 0.3, -0.3)
+    row.terminals.append((bottom_net, x0 + side + 0.3, -0.3))
+    row.extend(-1.9, side + 0.6)
+    return x0 + side + CAP_GAP
+
+
+def draw_cap_row(drawing, name, devices):
+    row = Row(drawing, name)
+    x = 0.8
+    for device in devices:
+        x = draw_cap(row, device, x)
+    return row
+
+
+# MDAC ARRAY
+# Rows from the bottom: one dummy row, four active rows (p, n, p, n) and one dummy row, with a dummy at each end
+# of every active row. The second row of each side is its first turned through 180 degrees, so each group of a
+# side is centred on that side's two rows. Alternating p and n gives each summing-node strip one dummy strip and
+# three strips of the other side as neighbours.
+ACTIVE_PATTERN = "FAFBFA*BFAFBF"   # F Cf, A Cs1, B Cs2, * centre unit
+LINE_Y = {"avss": -0.35, "cf": 0.20, "sum": 0.75, "cs1": 1.30, "cs2": 1.85, "seed": 2.40}
+
+
+def array_rows():
+    first = ACTIVE_PATTERN.replace("*", "F")
+    turned = ACTIVE_PATTERN[::-1].replace("*", "S")
+    return [("p", first), ("n", first), ("p", turned), ("n", turned)]
+
+
+def draw_array(drawing, devices):
+    row = Row(drawing, "mdac_array")
+    groups = {}
+    for name in devices:
+        match = re.fullmatch(r"xmdac\.XC(F|S1|S2|SEED)([PN])\d+", name)
+        groups.setdefault((match.group(1), match.group(2).lower()), []).append(name)
+    code = {"F": "F", "A": "S1", "B": "S2", "S": "SEED"}
+    line_of = {"F": "cf", "S1": "cs1", "S2": "cs2", "SEED": "seed"}
+
+    columns = 15
+    exits = ["cfp", "cs1p", "cs2p", "seedp", "cfn", "cs1n", "cs2n", "seedn", "avss", "sump", None, None, "sumn"]
+    exit_x = {net: -3.0 - TRACK_PITCH * index for index, net in enumerate(exits) if net}
+
+    def column_x(col):
+        return col * UNIT_PITCH + (EXIT_GAP if col > 0 else 0.0)
+
+    unit = drawing.pcell("cmim", w="%gu" % UNIT, l="%gu" % UNIT)
+    lines = {}  # (row, net) -> rightmost via
+
+    def tie_line(r, net, x):
+        lines[(r, net)] = max(lines.get((r, net), x), x)
+
+    def dummy(r, col, tie_top):
+        x = column_x(col)
+        yb = r * UNIT_PITCH
+        row.place(unit, x, yb)
+        row.square(V4, x - 0.3, yb + LINE_Y["avss"], 0.095)
+        tie_line(r, "avss", x - 0.3)
+        if tie_top:
+            # the outer dummies short their plates through an extension of their own bottom plate
+            side = -1 if col == 0 else 1
+            xe = x - 1.19 if col == 0 else x + UNIT + 1.19
+            row.box(M5, x + UNIT / 2, yb - 0.6, xe + side * 0.33, yb + UNIT + 0.6)
+            row.box(TM1, x + UNIT / 2, yb + 0.04, xe + side * 0.63, yb + UNIT - 0.04)
+            row.square(TV1, xe, yb + LINE_Y["sum"], 0.21)
+
+    for col in range(columns):
+        dummy(0, col, col == 0)
+        dummy(5, col, col == 0)
+    for r in (0, 5):
+        yb = r * UNIT_PITCH
+        row.box(TM1, column_x(0), yb + 0.04, column_x(columns - 1) + UNIT - 0.04, yb + UNIT - 0.04)
+
+    used = {key: 0 for key in groups}
+    for index, (side, pattern) in enumerate(array_rows()):
+        r = index + 1
+        yb = r * UNIT_PITCH
+        dummy(r, 0, True)
+        dummy(r, columns - 1, True)
+        for position, letter in enumerate(pattern):
+            group = code[letter]
+            name = groups[(group, side)][used[(group, side)]]
+            used[(group, side)] += 1
+            x = column_x(position + 1)
+            row.place(unit, x, yb)
+            net = line_of[group]
+            row.square(V4, x - 0.3, yb + LINE_Y[net], 0.095)
+            tie_line(r, net + side, x - 0.3)
+            top_net, bottom_net = devices[name]["nets"]
+            if bottom_net != "xmdac_" + net + side or top_net != "sum" + side:
+                raise SystemExit("array unit %s is not on %s" % (name, net + side))
+
+        # summing-node strip and its way down
+        x1 = column_x(1)
+        row.box(TM1, x1 - 1.82, yb + 0.04, column_x(13) + UNIT - 0.04, yb + UNIT - 0.04)
+        xs = x1 - 1.19
+        row.box(M5, xs - 0.33, yb + LINE_Y["sum"] - 0.33, xs + 0.33, yb + LINE_Y["sum"] + 0.33)
+        row.square(TV1, xs, yb + LINE_Y["sum"], 0.21)
+        row.square(V4, xs, yb + LINE_Y["sum"], 0.095)
+        tie_line(r, "sum" + side, xs)
+
+    if any(used[key] != len(groups[key]) for key in groups):
+        raise SystemExit("array does not hold every MDAC unit: %s" % used)
+
+    # Metal4 lines to the exit columns, then down to Metal2
+    def line_y(r, net):
+        return r * UNIT_PITCH + LINE_Y[net if net == "avss" else net[:-1]]
+
+    for (r, net), right in lines.items():
+        y = line_y(r, net)
+        xe = exit_x[net]
+        row.box(M4, xe - 0.15, y - 0.1, right + 0.15, y + 0.1)
+        row.square(V3, xe, y, 0.095)
+        row.box(M3, xe - 0.1, y - 0.38, xe + 0.1, y + 0.38)
+        row.square(V2, xe, y, 0.095)
+    for net, xe in exit_x.items():
+        ys = [line_y(r, n) for (r, n) in lines if n == net]
+        row.box(M2, xe - 0.1, max(ys) + 0.15, xe + 0.1, min(ys) - 0.15)
+        full = net if net in ("avss", "sump", "sumn") else "xmdac_" + net
+        row.terminals.append((full, xe, min(ys) - 0.15))
+    row.extend(-0.7, 5 * UNIT_PITCH + UNIT + 0.6)
+    row.shift = -min(exit_x.values()) + 0.5
+    return row
+
+
+# CHANNELS AND TRUNKS
+def with_guards(nets):
+    """Puts an empty slot on each side of a sensitive net, so no other wire runs next to it at minimum space."""
+    slots = []
+    for net in nets:
+        if net in SENSITIVE:
+            while slots and slots[-GUARD:] != [None] * GUARD:
+                slots.append(None)
+            slots += [net] + [None] * GUARD
+        else:
+            slots.append(net)
+    return slots
+
+
+def place_trunks(drawing, rows, channel_nets):
+    """Gives every net that reaches more than one channel a vertical Metal4 trunk, as near the middle of its
+    terminals as the trunks already placed and the Metal4 inside the rows allow. Short trunks go first."""
+    spans, xs = {}, {}
+    for index, row in enumerate(rows):
+        for net, x, _ in row.terminals:
+            lo, hi = spans.get(net, (index, index))
+            spans[net] = (min(lo, index), max(hi, index))
+            xs.setdefault(net, []).append(x + row.shift)
+    blocked = []  # (first channel, last channel, x1, x2)
+    for index, row in enumerate(rows):
+        for box in drawing.shapes(row.cell, M4):
+            blocked.append((index + 1, index, box.left + row.shift - 0.4, box.right + row.shift + 0.4))
+    trunk_x = {}
+    for order, net in enumerate(LEFT_TRUNKS):
+        trunk_x[net] = -1.0 - 3 * TRUNK_PITCH * order
+        blocked.append((spans[net][0], spans[net][1], trunk_x[net] - 0.4, trunk_x[net] + 0.4))
+
+    # No trunk of another block crosses the comparator rows over the latch, to keep its two sides alike.
+    core = [(index, row.shift + row.axis - 16.0, row.shift + row.axis + 16.0)
+            for index, row in enumerate(rows) if row.cell.name.startswith("xcmp_")]
+
+    def free(x, lo, hi, keep, net):
+        if not net.startswith("xcmp_"):
+            for index, x1, x2 in core:
+                if lo <= index < hi and x1 < x < x2:
+                    return False
+        for first, last, x1, x2 in blocked:
+            passes = first <= hi and last >= lo if first <= last else lo <= last < hi
+            if passes and x1 - keep < x < x2 + keep:
+                return False
+        return True
+
+    partner = {}
+    for first, second in PAIRS:
+        partner[first], partner[second] = second, first
+    nets = [n for n in spans if spans[n][0] < spans[n][1] and n not in LEFT_TRUNKS]
+    for net in sorted(nets, key=lambda n: (spans[n][1] - spans[n][0], min(n, partner.get(n, n)), n)):
+        lo, hi = spans[net]
+        values = sorted(xs[net])
+        wanted = round(values[len(values) // 2] / TRUNK_PITCH) * TRUNK_PITCH
+        twin = partner.get(net)
+        if twin in trunk_x:
+            # mirror the twin's trunk about the middle of the two nets' terminals
+            axis = (sum(xs[net]) / len(xs[net]) + sum(xs[twin]) / len(xs[twin])) / 2.0
+            wanted = round((2.0 * axis - trunk_x[twin]) / TRUNK_PITCH) * TRUNK_PITCH
+        keep = TRUNK_PITCH * GUARD if net in SENSITIVE else 0.0
+        for step in range(2000):
+            x = wanted + TRUNK_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
+            if x > 0.0 and free(x, lo, hi, keep, net):
+                break
+        trunk_x[net] = x
+        margin = 0.4 + keep
+        blocked.append((lo, hi, x - margin, x + margin))
+    return trunk_x
+
+
+def assemble(drawing, rows):
+    channel_nets = []
+    for index, row in enumerate(rows):
+        first_x = {}
+        for net, x, _ in row.terminals:
+            first_x[net] = min(first_x.get(net, x), x)
+        # Sensitive nets take the tracks nearest the row, each next to its twin. Which twin goes first alternates
+        # from channel to channel, so both get about the same length of Metal2.
+        twin = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
+
+        def order(net):
+            group = min(first_x[net], first_x.get(twin.get(net), first_x[net]))
+            return (net not in LEFT_TRUNKS, net not in SENSITIVE, group, first_x[net] * (-1) ** index)
+        channel_nets.append(sorted(first_x, key=order))
+    trunk_x = place_trunks(drawing, rows, channel_nets)
+
+    top = drawing.top
+    y = 0.0
+    track_y = {}
+    for index, row in enumerate(rows):
+        slots = with_guards(channel_nets[index])
+        for k, net in enumerate(reversed(slots)):
+            if net:
+                track_y[(index, net)] = y + k * TRACK_PITCH
+        y += (len(slots) - 1) * TRACK_PITCH + CHANNEL_MARGIN
+        row.y = y - row.bottom
+        top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(db.DVector(row.shift, row.y))))
+        y = row.y + row.top + CHANNEL_MARGIN
+
+        spans = {}
+        for net, x, yt in row.terminals:
+            x += row.shift
+            yk = track_y[(index, net)]
+            drawing.box(top, M2, x - 0.1, row.y + yt, x + 0.1, yk - 0.145)
+            drawing.square(top, V2, x, yk, 0.095)
+            lo, hi = spans.get(net, (x, x))
+            spans[net] = (min(lo, x), max(hi, x))
+        for net, (lo, hi) in spans.items():
+            yk = track_y[(index, net)]
+            if net in trunk_x:
+                lo, hi = min(lo, trunk_x[net]), max(hi, trunk_x[net])
+                drawing.square(top, V3, trunk_x[net], yk, 0.095)
+            if hi - lo < 1.0:
+                hi = lo + 1.0
+            drawing.box(top, M3, lo - 0.15, yk - 0.1, hi + 0.15, yk + 0.1)
+
+    for net, x in trunk_x.items():
+        ys = [yk for (index, n), yk in track_y.items() if n == net]
+        drawing.box(top, M4, x - 0.1, min(ys) - 0.15, x + 0.1, max(ys) + 0.15)
+
+    # port labels on the track of each port's first channel
+    for net in PORTS:
+        keys = sorted((index, n) for (index, n) in track_y if n == net)
+        if not keys:
+            raise SystemExit("port %s has no wire" % net)
+        yk = track_y[keys[0]]
+        first = rows[keys[0][0]]
+        x = trunk_x[net] if net in trunk_x else first.shift + min(t[1] for t in first.terminals if t[0] == net)
+        drawing.square(top, M3_PIN, x, yk, 0.1)
+        top.shapes(drawing.layout.layer(*M3_TEXT)).insert(db.DText(net, db.DTrans(db.DVector(x, yk))))
+
+
+# FLOORPLAN
+# Groups drawn unit by unit: each letter is one finger-sized unit of the device it names, and the units after
+# a bar are mirrored. The comparator pair is interdigitated so that its mirror image swaps inp and inn, like
+# the rest of the comparator, and its tail is split in two to flank it.
+INTERDIGITATED = {
+    "xota.XM1": ({"A": "xota.XM1", "B": "xota.XM2"}, "ABBAABBA"),
+    "xota.XM3": ({"A": "xota.XM3", "B": "xota.XM4"}, "ABBAABBA"),
+    "xcmp.XMINP": ({"A": "xcmp.XMINP", "B": "xcmp.XMINN", "T": "xcmp.XMTAIL"}, "TAB|ABT"),
+}
+GROUPED = {name for members, _ in INTERDIGITATED.values() for name in members.values()}
+
+# The comparator rows mirror about the middle of the input pair, so each latch node sees the same wiring as its
+# twin. The strobe inverter sits at the left end, away from the latch.
+COMPARATOR_ORDER = {
+    "nmos": "XMSTN XMQ3 XMQ4 XMDP3 XMDP4 XMB1N XMRO1 XMRX1 XMLN1 | XMLN2 XMRX2 XMRO2 XMB2N XMDN4 XMDN3 XMQ8 XMQ7",
+    "pmos": "XMSTP XMQ1 XMQ2 XMDP1 XMDP2 XMB1P XMLP1 XMINP | XMLP2 XMB2P XMDN2 XMDN1 XMQ6 XMQ5",
+}
+
+
+def unit_devices(devices, members, pattern):
+    units = []
+    mirrored = False
+    for letter in pattern:
+        if letter == "|":
+            mirrored = True
+            continue
+        base = devices[members[letter]]
+        p = dict(base["params"])
+        p["w"] = "%gu" % (microns(p["w"]) / pattern.count(letter))
+        p["ng"] = "1"
+        units.append({"model": base["model"], "nets": base["nets"], "params": p, "mirrored": mirrored})
+    return units
+
+
+def transistor_lists(devices, block, kind, skip=()):
+    names = [n for n in devices if n.startswith(block + ".") and kind in devices[n]["model"]]
+    if block == "xcmp":
+        order = ["xcmp." + n for n in COMPARATOR_ORDER[kind].split() if n != "|"]
+        mirror_from = COMPARATOR_ORDER[kind].split().index("|")
+        listed = set(order) | (GROUPED & set(names))
+        if listed != set(names):
+            raise SystemExit("comparator order does not list exactly its %s devices" % kind)
+        names = order
+    else:
+        mirror_from = len(names)
+    chosen = []
+    for position, name in enumerate(names):
+        if name in skip:
+            continue
+        if name in INTERDIGITATED:
+            chosen.extend(unit_devices(devices, *INTERDIGITATED[name]))
+        elif name not in GROUPED:
+            chosen.append(dict(devices[name], mirrored=position >= mirror_from))
+    return chosen
+
+
+def split_rows(drawing, name, chosen, kind, supply):
+    rows, current, width = [], [], 0.0
+    for device in chosen:
+        w, l, ng = microns(device["params"]["w"]), microns(device["params"]["l"]), int(device["params"].get("ng", "1"))
+        size = ng * (l + 0.44) + 0.3 + DEVICE_GAP
+        if current and width + size > ROW_WIDTH:
+            rows.append(current)
+            current, width = [], 0.0
+        current.append(device)
+        width += size
+    rows.append(current)
+    return [draw_transistor_row(drawing, "%s_%s%d" % (name, kind, i), r, kind, supply) for i, r in enumerate(rows)]
+
+
+def build(root):
+    netlists = [os.path.join(root, "build", "netlist", c + ".spice") for c in ("ota", "mdac", "comparator")]
+    cells = read_subcircuits(netlists + [os.path.join(root, "spice", "stage.spice")])
+    devices = flatten(cells, "stage")
+    drawing = Layout()
+
+    # rows from the bottom; the summing nodes only run between the top three
+    summing_switches = ("xmdac.XMTOPP", "xmdac.XMTOPN")
+    rows = []
+    for block in ("xcmp", "xmdac"):
+        rows += split_rows(drawing, block, transistor_lists(devices, block, "nmos", summing_switches), "nmos", "avss")
+        rows += split_rows(drawing, block, transistor_lists(devices, block, "pmos"), "pmos", "avdd")
+    comparator_nmos, comparator_pmos = rows[0], rows[1]
+    comparator_nmos.shift = comparator_pmos.axis - comparator_nmos.axis
+    rows += split_rows(drawing, "xota", transistor_lists(devices, "xota", "nmos"), "nmos", "avss")
+    for name in ("xota.XR1", "xota.XR2"):
+        rows.append(draw_resistor_row(drawing, name.replace(".", "_"), devices[name]))
+    ota_caps = [d for n, d in devices.items() if n.startswith("xota.XC") and "cap_cmim" in d["model"]]
+    rows.append(draw_cap_row(drawing, "ota_caps", ota_caps))
+    ota_pmos = transistor_lists(devices, "xota", "pmos")
+    pair = [d for d in ota_pmos if d["nets"][1] in ("sump", "sumn")]
+    rest = [d for d in ota_pmos if d not in pair]
+    rows += split_rows(drawing, "xota", pair + rest, "pmos", "avdd")[::-1]
+    rows.append(draw_transistor_row(drawing, "summing_switches", [devices[n] for n in summing_switches], "nmos", "avss"))
+    rows.append(draw_array(drawing, {n: d for n, d in devices.items() if n.startswith("xmdac.XC")}))
+
+    drawn = sum(1 for d in devices.values() if d["model"] in ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"))
+    if drawn != len(devices):
+        raise SystemExit("devices of an unknown kind in the stage")
+    assemble(drawing, rows)
+    return drawing
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("gds")
+    parser.add_argument("--png")
+    args = parser.parse_args()
+    root = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+    drawing = build(root)
+    os.makedirs(os.path.dirname(os.path.abspath(args.gds)), exist_ok=True)
+    drawing.layout.write(args.gds)
+    box = drawing.top.dbbox()
+    print("stage: %.1f um x %.1f um" % (box.width(), box.height()))
+    if args.png:
+        render(args.gds, args.png, box)
+
+
+def render(gds, png, box):
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(KLAYOUT, "tech", "sg13g2.lyp"))
+    view.max_hier()
+    view.set_config("background-color", "#ffffff")
+    view.set_config("grid-visible", "false")
+    view.set_config("text-visible", "false")
+    height = 1400
+    width = int(height * box.width() / box.height()) + 1
+    view.save_image_with_options(png, width, height, 0, 0, 0, box.enlarged(2.0, 2.0), False)
+
+
+if __name__ == "__main__":
+    main()
