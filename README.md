@@ -31,7 +31,7 @@ It re-seeds after 12 equal decisions in a row, which only an escaped loop gives.
 
 Every figure below comes from the schematic (xschem leaf cells with junction areas, hand-written
 stage and core with estimated wire loads), run by `signoff sim signoff/fraying_map.toml BENCH` on
-2026-12-22 with the committed sources. Nothing is drawn or extracted yet, and no figure comes from
+2026-12-22 with the committed sources. No figure in this table comes from the drawn stage or from
 a model.
 
 | row | limit | typical | slow | fast |
@@ -69,8 +69,61 @@ Bench CPU times on one thread at typical: stage 7 min, settle 8 min, stability 2
 7 min, powerdown 2 min, wakeup about 15 min. The loop bench runs 149 us in 15.5 minutes with reltol 1e-3 and
 cshunt 0.1 fF; it had not finished in 30 minutes with reltol 1e-4.
 
-The rows of the model, the sequencer's bench and flow, the drawn stage and the measurement are not
-built yet. Everything open stands in `signoff/pending` with its reason.
+The rows of the model, the sequencer's bench and flow and the measurement are not built yet.
+Everything open stands in `signoff/pending` with its reason.
+
+## Drawn stage
+
+One stage is drawn by `scripts/layout/stage.py` (`make layout`, which writes build/gds/stage.gds). The
+script reads the sizes and connections from the leaf netlists and spice/stage.spice, places the kit's
+PCells one at a time and draws the wires. `make doc/stage_layout.png` renders doc/stage_layout.png.
+
+![stage layout](doc/stage_layout.png)
+
+The transistors sit in rows of one kind, each with its well tap below it. Every terminal drops on
+Metal2 to its net's own Metal3 track in the channel under its row, and nets that reach several
+channels are joined by Metal4 trunks placed near their terminals. The summing nodes, outputs,
+inputs and the comparator's latch nodes keep two empty tracks on each side, and the summing nodes
+have their own trunks at the left edge, away from the others.
+
+- The 52 MDAC units form four rows (p, n, p, n) of 13 between two rows of dummies, with a dummy
+  at each end of every row (38 dummies, both plates on avss). The second row of each side is its
+  first turned through 180 degrees, so Cf, Cs1 and Cs2 of each side share one centroid. The centre
+  unit is a Cf in the first row of a side and the seed unit in the second.
+- Top plates of a row are one TopMetal1 strip, and bottom plates are tied by Metal4 lines under
+  the row, one per group.
+- The OTA input pair (XM1, XM2) and its loads (XM3, XM4) are interdigitated ABBAABBA, one finger
+  a unit.
+- The comparator is placed as a mirror image about the middle of its input pair, so that each latch
+  node has its twin on the other side. The input pair is interdigitated T A B | A B T, where T is
+  half of the tail.
+
+The LVS schematic, build/netlist/stage_lvs.spice, is the three leaf netlists and spice/stage.spice
+without its estimated wire loads. spice/stage.spice keeps those loads, since the models
+configuration still simulates the stage from its schematic.
+
+| figure | value |
+|---|---|
+| size | 78.9 um x 229.7 um |
+| DRC (kit deck, density not run) | no errors |
+| LVS (Magic and netgen) | 196 devices and 27 ports match |
+| extracted capacitance of sump, sumn (estimate 5 fF) | 50.7 fF, 51.6 fF, 15.9 fF of it between them |
+| extracted capacitance of outp, outn (estimate 15 fF) | 50.3 fF, 49.5 fF |
+| extracted wiring capacitance, whole stage | 1.6 pF |
+
+The comparator limits the drawn stage. Its latch nodes carry only a few femtofarads of their own,
+and in the comparator's cell bench at typical an extra 1 fF on one latch node alone moves its
+threshold by -7.8 mV. With the extracted capacitances of the comparator nets added to the cell
+bench, the threshold moved between -24 mV and +14 mV over the wiring variants that we tried, and
+is -2.4 mV for the committed layout. The stage bench searches the threshold within +-2 mV only.
+
+`signoff run signoff/stage.toml` simulates the stage bench on the extracted stage at the three
+corners (23 minutes with two runs at a time). At slow the bench prints a slope of 1.9159, a
+threshold of -1.25 mV and a residue offset of 1.25 mV, and ngspice finishes there, which it does
+not with the schematic stage. At typical and fast every point of the threshold sweep decides the
+same way, so the threshold lies below -2 mV and the bench prints nothing. The interval sweep of the
+same two runs, fitted by hand with the threshold step left out, gives slopes of 1.9151 (typical) and
+1.9126 (fast) and residue offsets of 1.7 mV and 2.3 mV. Those two figures are not sign-off figures.
 
 ## Ports
 
@@ -107,7 +160,7 @@ pending list, `signoff/pending`, which `make test` prints.
 | spice | the hand-written levels above them (stage, core) |
 | rtl | the sequencer |
 | benches | the ngspice testbenches, their Tcl post-processing and cell characterisation decks |
-| scripts | Tcl procedures shared by the post-processing |
+| scripts | Tcl procedures shared by the post-processing, and the layout script of the stage |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults and test inputs |
 | doc | design review table and design failures |
