@@ -169,7 +169,7 @@ def draw_mos(row, device, x0):
     kind = "pmos" if "pmos" in device["model"] else "nmos"
     w, l, ng = microns(p["w"]), microns(p["l"]), int(p.get("ng", "1"))
     pcell = row.drawing.pcell(kind, w="%gu" % w, l="%gu" % l, ng=ng)
-    trans = row.place(pcell, x0, 0)
+    row.place(pcell, x0, 0)
     drain, gate, source, _ = device["nets"]
 
     activ = row.drawing.shapes(pcell, ACTIV)[0]
@@ -587,7 +587,7 @@ def transistor_lists(devices, block, kind, skip=()):
 def split_rows(drawing, name, chosen, kind, supply):
     rows, current, width = [], [], 0.0
     for device in chosen:
-        w, l, ng = microns(device["params"]["w"]), microns(device["params"]["l"]), int(device["params"].get("ng", "1"))
+        l, ng = microns(device["params"]["l"]), int(device["params"].get("ng", "1"))
         size = ng * (l + 0.44) + 0.3 + DEVICE_GAP
         if current and width + size > ROW_WIDTH:
             rows.append(current)
