@@ -19,9 +19,14 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; rm -f $@; exit 1; }
 
 # SEQUENCER
-rtl: build/rtl/sequencer.vvp
+rtl: build/rtl/sequencer.vvp build/rtl/threshold_search.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# the stage bench's threshold search runs beside the circuit under d_cosim
+build/rtl/threshold_search.vvp: benches/threshold_search.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 

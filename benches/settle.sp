@@ -1,4 +1,4 @@
-fraying-map settle: residue at the end of a 450 ns amplify phase against ten times longer phases
+fraying-map settle: residue at the end of a 450 ns amplify phase against a ten times longer one
 .include spice/stage.spice
 .include benches/ibias.spice
 
@@ -42,23 +42,26 @@ xload_s avdd 0 outp_s outn_s loadp_s loadn_s vbp_s vbn_s vcm_in_s vcm_out_s
 + ph1_s ph1b_s ph2_s ph2b_s 0 avdd dec_load_s stage
 by_s y_s 0 v = v(outp_s) - v(outn_s)
 
-* TEN TIMES LONGER PHASES
+* TEN TIMES LONGER AMPLIFY PHASE
+* Only the amplify phase of the stage under test is stretched. With the sample phase stretched as well,
+* the common-mode feedback of this copy leaked for 5 us at a time at 85 C and moved its residue by
+* 0.5 to 1.4 mV, which the short copy does not see.
 xbias_l avdd 0 ibias_l pdx_l pdxb_l vbp_l vbn_l vcm_in_l vcm_out_l bias
 xib_l avdd avdd ibias_l ibias_source
 xphase_l avdd 0 clk_l pd_l low_l low_l low_l pdx_l pdxb_l ph1_l ph1b_l ph2_l ph2b_l
 + smp_a_l smpb_a_l smpe_a_l amp_a_l ampb_a_l str_a_l sht_a_l shtb_a_l sd_a_l sdb_a_l
 + smp_b_l smpb_b_l smpe_b_l amp_b_l ampb_b_l str_b_l sht_b_l shtb_b_l ini_l inib_l phasegen
-vclk_l clk_src_l 0 pulse(0 {dvdd} 2.5u 1n 1n 5.499u 10u)
+vclk_l clk_src_l 0 pulse(0 {dvdd} 0.25u 1n 1n 549n 5.05u)
 rclk_l clk_src_l clk_in_l 1k
 xclk1_l clk_mid_l clk_in_l dvdd 0 sg13g2_buf_2
 xclk2_l clk_l clk_mid_l dvdd 0 sg13g2_buf_4
 xlow1_l pd_l 0 dvdd 0 sg13g2_buf_1
 xlow2_l low_l 0 dvdd 0 sg13g2_buf_1
 vx_l x_l 0 pwl(
-+ 0 0.0  9.500u 0.0  9.550u 0.92  19.500u 0.92  19.550u -0.05  29.500u -0.05
-+ 29.550u -0.92  39.500u -0.92  39.550u 0.05  49.500u 0.05  49.550u 0.92  59.500u 0.92
-+ 59.550u -0.92  69.500u -0.92  69.550u 0.5  79.500u 0.5  79.550u -0.5  89.500u -0.5
-+ 89.550u 0.0)
++ 0 0.0  0.950u 0.0  0.955u 0.92  6.000u 0.92  6.005u -0.05  11.050u -0.05
++ 11.055u -0.92  16.100u -0.92  16.105u 0.05  21.150u 0.05  21.155u 0.92  26.200u 0.92
++ 26.205u -0.92  31.250u -0.92  31.255u 0.5  36.300u 0.5  36.305u -0.5  41.350u -0.5
++ 41.355u 0.0)
 bxp_l xp_src_l 0 v = {vdd/2} + {vdd/4} * v(x_l)
 bxn_l xn_src_l 0 v = {vdd/2} - {vdd/4} * v(x_l)
 rxp_l xp_src_l inp_l 2k
@@ -75,12 +78,12 @@ by_l y_l 0 v = v(outp_l) - v(outn_l)
 
 .control
 save v(y_s) v(y_l)
-tran 5n 93u 0 20n
+tran 5n 45.7u 0 20n
 let worst = 0
 let j = 1
 while j < 9
   let ts = 0.25u + (j + 1) * 1u - 10n
-  let tl = 2.5u + (j + 1) * 10u - 100n
+  let tl = 0.25u + (j + 1) * 5.05u - 100n
   let ys = 1e9
   let yl = -1e9
   meas tran ys find v(y_s) at=$&ts

@@ -23,48 +23,44 @@ xlow3 hold_b 0 dvdd 0 sg13g2_buf_1
 xlow4 seed 0 dvdd 0 sg13g2_buf_1
 
 * INPUT
-* x in units of Vr plus a fine part in mV; one value a cycle, changed 200 ns after the comparator latched.
-* The neighbour's output is its Thevenin equivalent in the amplify phase: 2 kOhm and 50 fF a side.
+* x in units of Vr plus a fine part from the threshold search, one value a cycle, changed 200 ns after
+* the comparator latched. The neighbour's output is its Thevenin equivalent in the amplify phase: 2 kOhm
+* and 50 fF a side.
 vxvr xvr 0 pwl(
-+ 0 0.5  0.950u 0.5  0.955u 0.5  1.950u 0.5  1.955u -0.92  2.950u -0.92
-+ 2.955u -0.828  3.950u -0.828  3.955u -0.736  4.950u -0.736  4.955u -0.644  5.950u -0.644
-+ 5.955u -0.552  6.950u -0.552  6.955u -0.46  7.950u -0.46  7.955u -0.368  8.950u -0.368
-+ 8.955u -0.276  9.950u -0.276  9.955u -0.184  10.950u -0.184  10.955u -0.092  11.950u -0.092
-+ 11.955u 0.0  12.950u 0.0  12.955u 0.092  13.950u 0.092  13.955u 0.184  14.950u 0.184
-+ 14.955u 0.276  15.950u 0.276  15.955u 0.368  16.950u 0.368  16.955u 0.46  17.950u 0.46
-+ 17.955u 0.552  18.950u 0.552  18.955u 0.644  19.950u 0.644  19.955u 0.736  20.950u 0.736
-+ 20.955u 0.828  21.950u 0.828  21.955u 0.92  22.950u 0.92  22.955u 0  23.950u 0
-+ 23.955u 0  24.950u 0  24.955u 0  25.950u 0  25.955u 0  26.950u 0
-+ 26.955u 0  27.950u 0  27.955u 0  28.950u 0  28.955u 0  29.950u 0
-+ 29.955u 0  30.950u 0  30.955u 0  31.950u 0  31.955u 0.95  32.950u 0.95
-+ 32.955u -0.95  33.950u -0.95  33.955u 1.0  34.950u 1.0  34.955u -1.0  35.950u -1.0
-+ 35.955u 1.05  36.950u 1.05  36.955u -1.05  37.950u -1.05  37.955u 1.1  38.950u 1.1
-+ 38.955u -1.1  39.950u -1.1  39.955u 1.15  40.950u 1.15  40.955u -1.15  41.950u -1.15
-+ 41.955u 1.2  42.950u 1.2  42.955u -1.2  43.950u -1.2  43.955u 1.25  44.950u 1.25
-+ 44.955u -1.25  45.950u -1.25  45.955u 1.3  46.950u 1.3  46.955u -1.3)
-vxmv xmv 0 pwl(
-+ 0 0  0.950u 0  0.955u 0  1.950u 0  1.955u 0  2.950u 0
-+ 2.955u 0  3.950u 0  3.955u 0  4.950u 0  4.955u 0  5.950u 0
-+ 5.955u 0  6.950u 0  6.955u 0  7.950u 0  7.955u 0  8.950u 0
-+ 8.955u 0  9.950u 0  9.955u 0  10.950u 0  10.955u 0  11.950u 0
-+ 11.955u 0  12.950u 0  12.955u 0  13.950u 0  13.955u 0  14.950u 0
-+ 14.955u 0  15.950u 0  15.955u 0  16.950u 0  16.955u 0  17.950u 0
-+ 17.955u 0  18.950u 0  18.955u 0  19.950u 0  19.955u 0  20.950u 0
-+ 20.955u 0  21.950u 0  21.955u 0  22.950u 0  22.955u -2.0  23.950u -2.0
-+ 23.955u -1.5  24.950u -1.5  24.955u -1.0  25.950u -1.0  25.955u -0.5  26.950u -0.5
-+ 26.955u 0.0  27.950u 0.0  27.955u 0.5  28.950u 0.5  28.955u 1.0  29.950u 1.0
-+ 29.955u 1.5  30.950u 1.5  30.955u 2.0  31.950u 2.0  31.955u 0  32.950u 0
-+ 32.955u 0  33.950u 0  33.955u 0  34.950u 0  34.955u 0  35.950u 0
-+ 35.955u 0  36.950u 0  36.955u 0  37.950u 0  37.955u 0  38.950u 0
-+ 38.955u 0  39.950u 0  39.955u 0  40.950u 0  40.955u 0  41.950u 0
-+ 41.955u 0  42.950u 0  42.955u 0  43.950u 0  43.955u 0  44.950u 0
-+ 44.955u 0  45.950u 0  45.955u 0  46.950u 0  46.955u 0)
-bxp xp_src 0 v = {vdd/2} + ({vdd/2} * v(xvr) + 1m * v(xmv)) / 2
-bxn xn_src 0 v = {vdd/2} - ({vdd/2} * v(xvr) + 1m * v(xmv)) / 2
++ 0 0  7.950u 0  7.955u -0.92  8.950u -0.92
++ 8.955u -0.828  9.950u -0.828  9.955u -0.736  10.950u -0.736  10.955u -0.644  11.950u -0.644
++ 11.955u -0.552  12.950u -0.552  12.955u -0.46  13.950u -0.46  13.955u -0.368  14.950u -0.368
++ 14.955u -0.276  15.950u -0.276  15.955u -0.184  16.950u -0.184  16.955u -0.092  17.950u -0.092
++ 17.955u 0  18.950u 0  18.955u 0.092  19.950u 0.092  19.955u 0.184  20.950u 0.184
++ 20.955u 0.276  21.950u 0.276  21.955u 0.368  22.950u 0.368  22.955u 0.46  23.950u 0.46
++ 23.955u 0.552  24.950u 0.552  24.955u 0.644  25.950u 0.644  25.955u 0.736  26.950u 0.736
++ 26.955u 0.828  27.950u 0.828  27.955u 0.92  28.950u 0.92
++ 28.955u 1.012  29.950u 1.012  29.955u -1.012  30.950u -1.012  30.955u 1.104  31.950u 1.104
++ 31.955u -1.104  32.950u -1.104  32.955u 1.196  33.950u 1.196  33.955u -1.196  34.950u -1.196
++ 34.955u 1.288  35.950u 1.288  35.955u -1.288)
+bxp xp_src 0 v = {vdd/2} + ({vdd/2} * v(xvr) + v(fine)) / 2
+bxn xn_src 0 v = {vdd/2} - ({vdd/2} * v(xvr) + v(fine)) / 2
 rxp xp_src inp 2k
 rxn xn_src inn 2k
 cxp inp 0 50f
 cxn inn 0 50f
+
+* THRESHOLD SEARCH
+* A bench-side state machine bisects the fine input over the first six cycles from the stage's own
+* decisions, then sets it 1 mV below and above the threshold found. It reads the decision through a
+* kit buffer, as the sequencer does.
+vstrobe strobe 0 pulse(0 {dvdd} 0.95u 1n 1n 20n 1u)
+vsearch search 0 pwl(0 {dvdd} 7.5u {dvdd} 7.501u 0)
+xdecbuf dec_buf dec dvdd 0 sg13g2_buf_1
+adin [strobe search dec_buf] [strobe_d search_d dec_d] to_logic
+asearch [strobe_d search_d dec_d] [c7 c6 c5 c4 c3 c2 c1 c0] threshold_search
+adout [c7 c6 c5 c4 c3 c2 c1 c0] [f7 f6 f5 f4 f3 f2 f1 f0] to_level
+.model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
+.model threshold_search d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/threshold_search.vvp"]
+.model to_level dac_bridge out_low=0 out_high=1 out_undef=0 t_rise=1n t_fall=1n
+* code in steps of 0.25 mV, two's complement
+bfine fine 0 v = 0.25m * (v(f0) + 2 * v(f1) + 4 * v(f2) + 8 * v(f3) + 16 * v(f4) + 32 * v(f5)
++ + 64 * v(f6) - 128 * v(f7))
 
 * STAGE AND ITS LOAD
 xdut avdd 0 inp inn outp outn vbp vbn vcm_in vcm_out
@@ -74,7 +70,10 @@ xload avdd 0 outp outn loadp loadn vbp vbn vcm_in vcm_out
 
 .control
 save v(inp) v(inn) v(outp) v(outn) v(dec)
-tran 5n 48.25u 0 10n
+* ngspice lowers trtol from 7 to 1 once an XSPICE device is present, which doubled the time points here
+* although the search only reads one decision a cycle, so the default is restored
+set xtrtol=7
+tran 5n 37.25u 0 50n
 let x = v(inp) - v(inn)
 let y = v(outp) - v(outn)
 linearize x y v(dec)

@@ -11,10 +11,15 @@ set table [bits::read_table [file join $folder stage.data]]
 set times [bits::column $table time]
 set outputs [bits::column $table y]
 
+# A point is on the stage's line while it lies within 2 mV of it, the residue accuracy that the settling
+# row asks for. That is twice the largest error seen on a single point while the bias settles, so one
+# such error cannot end the swing early.
+set swing_tolerance 2e-3
+
 # CYCLES
-# 0 and 1 settle the bias, 2 to 22 sweep the interval, 23 to 31 step 0.5 mV across the threshold,
-# 32 to 47 extend the sweep to +-1.3 Vr
-set groups {interval 2 22 threshold 23 31 extended 32 47}
+# 0 to 7 search the threshold while the common-mode feedback settles, 8 to 28 sweep the interval in
+# steps of 0.092 Vr, 29 to 36 continue those steps on both sides to +-1.288 Vr
+set groups {threshold 0 7 interval 8 28 extended 29 36}
 foreach {group first last} $groups {
     foreach name {xs ys ds peaks} { set ${group}_$name {} }
     for {set j $first} {$j <= $last} {incr j} {
@@ -33,26 +38,58 @@ foreach {group first last} $groups {
 }
 
 # FIGURES
-set fit [stage::fit $interval_xs $interval_ys $interval_ds]
-set slope [dict get $fit slope]
-set offset [expr {([dict get $fit intercept0] + [dict get $fit intercept1]) / 2.0}]
-lassign [stage::threshold $threshold_xs $threshold_ds] threshold band
-set swing [stage::swing [concat $interval_xs $extended_xs] [concat $interval_ys $extended_ys] \
-    [concat $interval_ds $extended_ds] $slope]
-
-# A point of the interval mapped past a fixed point runs away, so its residue is the saturated output.
-set residue [tcl::mathfunc::max {*}$interval_peaks]
-foreach y $interval_ys {
-    if {abs($y) >= $vr} { set residue [tcl::mathfunc::max $residue {*}$extended_peaks] }
+# Each figure is computed on its own, so one that fails leaves the others printed.
+set missing {}
+proc attempt {name body} {
+    if {[catch {uplevel 1 $body} message]} {
+        lappend ::missing "$name: $message"
+        return 0
+    }
+    return 1
 }
-set room [expr {(2.0 - $slope) * $vr / $slope}]
-if {$room <= 0.0} { error "slope [format %.4f $slope] leaves no room inside the fixed points" }
-set escape [expr {abs($threshold + $offset / ($slope - 1.0)) / $room}]
+set figures [dict create]
 
-puts [format "slope = %.5f" $slope]
-puts [format "swing_margin_mv = %.2f" [expr {($swing - $residue) * 1e3}]]
-puts [format "swing_mv = %.2f" [expr {$swing * 1e3}]]
-puts [format "threshold_mv = %.3f" [expr {$threshold * 1e3}]]
-puts [format "threshold_band_mv = %.3f" [expr {$band * 1e3}]]
-puts [format "offset_mv = %.3f" [expr {$offset * 1e3}]]
-puts [format "escape_share = %.4f" $escape]
+set have_fit [attempt slope {
+    set fit [stage::fit $interval_xs $interval_ys $interval_ds]
+    set slope [dict get $fit slope]
+    set offset [expr {([dict get $fit intercept0] + [dict get $fit intercept1]) / 2.0}]
+    dict set figures slope [format %.5f $slope]
+    dict set figures offset_mv [format %.3f [expr {$offset * 1e3}]]
+}]
+
+set have_threshold [attempt threshold {
+    lassign [stage::threshold $threshold_xs $threshold_ds] threshold band
+    dict set figures threshold_mv [format %.3f [expr {$threshold * 1e3}]]
+    dict set figures threshold_band_mv [format %.3f [expr {$band * 1e3}]]
+}]
+
+attempt swing {
+    if {!$have_fit} { error "needs the fit of the interval" }
+    lassign [stage::swing [concat $interval_xs $extended_xs] [concat $interval_ys $extended_ys] \
+        [concat $interval_ds $extended_ds] $fit $swing_tolerance] swing open
+    if {$open} {
+        puts [format "note: the outputs stay on their line to the end of the sweep, so the swing is at least %.1f mV" \
+            [expr {$swing * 1e3}]]
+    }
+
+    # A point of the interval mapped past a fixed point runs away, so its residue is the saturated output.
+    set residue [tcl::mathfunc::max {*}$interval_peaks]
+    foreach y $interval_ys {
+        if {abs($y) >= $vr} { set residue [tcl::mathfunc::max $residue {*}$extended_peaks] }
+    }
+    dict set figures swing_margin_mv [format %.2f [expr {($swing - $residue) * 1e3}]]
+    dict set figures swing_mv [format %.2f [expr {$swing * 1e3}]]
+}
+
+attempt escape_share {
+    if {!$have_fit || !$have_threshold} { error "needs the slope, the offset and the threshold" }
+    set room [expr {(2.0 - $slope) * $vr / $slope}]
+    if {$room <= 0.0} { error "slope [format %.4f $slope] leaves no room inside the fixed points" }
+    dict set figures escape_share [format %.4f [expr {abs($threshold + $offset / ($slope - 1.0)) / $room}]]
+}
+
+foreach name {slope swing_margin_mv swing_mv threshold_mv threshold_band_mv offset_mv escape_share} {
+    if {[dict exists $figures $name]} { puts "$name = [dict get $figures $name]" }
+}
+foreach line $missing { puts stderr "missing $line" }
+exit [expr {[llength $missing] > 0}]

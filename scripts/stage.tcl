@@ -47,35 +47,48 @@ proc stage::threshold {xs ds} {
     foreach x $xs d $ds {
         if {$d} { lappend high $x } else { lappend low $x }
     }
-    if {![llength $low] || ![llength $high]} { error "the threshold sweep holds one decision only" }
+    if {![llength $low] || ![llength $high]} { error "the threshold search holds one decision only" }
     set top [tcl::mathfunc::max {*}$low]
     set bottom [tcl::mathfunc::min {*}$high]
     return [list [expr {($top + $bottom) / 2.0}] [expr {max(0.0, $top - $bottom)}]]
 }
 
-# Differential output swing: along each decision's branch, from the middle of the interval outwards,
-# the largest |y| reached while every segment between neighbouring points keeps its slope within
-# 1 % of the given slope. The smaller of the two directions is returned.
-proc stage::swing {xs ys ds slope} {
-    set reach {}
-    foreach d {0 1} direction {-1 1} {
+# Differential output swing. Every point is compared with the line fitted for its decision. For each sign
+# of y the points of both decisions are walked in order of |y| from zero, and that sign reaches the |y|
+# at which the deviation first exceeds the tolerance, interpolated between the last point within it and
+# the first one beyond (of equal outputs, the one nearer its line comes first). The smaller sign is
+# returned as {swing open}, with open set when that sign never left its line, so that its reach is only
+# the largest |y| swept.
+proc stage::swing {xs ys ds fit tolerance} {
+    if {[llength $xs] != [llength $ys] || [llength $xs] != [llength $ds]} { error "swing needs equal lists" }
+    set slope [dict get $fit slope]
+    set reaches {}
+    foreach sign {1 -1} {
         set points {}
-        foreach x $xs y $ys dd $ds {
-            if {$dd == $d} { lappend points [list $x $y] }
+        foreach x $xs y $ys d $ds {
+            if {$sign * $y <= 0.0} continue
+            set line [expr {$slope * $x + [dict get $fit intercept$d]}]
+            lappend points [list [expr {$sign * $y}] [expr {abs($y - $line)}]]
         }
-        set points [lsort -real -index 0 $points]
-        if {$direction < 0} { set points [lreverse $points] }
-        if {[llength $points] < 3} { error "too few points on branch $d" }
-        set best [expr {abs([lindex $points 0 1])}]
-        for {set i 1} {$i < [llength $points]} {incr i} {
-            lassign [lindex $points $i-1] x0 y0
-            lassign [lindex $points $i] x1 y1
-            if {$x1 == $x0} continue
-            set local [expr {($y1 - $y0) / ($x1 - $x0)}]
-            if {abs($local / $slope - 1.0) > 0.01} break
-            set best [expr {max($best, abs($y1))}]
+        if {[llength $points] < 2} { error "too few outputs of sign $sign" }
+        set points [lsort -real -index 0 [lsort -real -index 1 $points]]
+
+        lassign [lindex $points 0] level0 deviation0
+        if {$deviation0 > $tolerance} { error "the smallest output of sign $sign is already off its line" }
+        set reach $level0
+        set open 1
+        foreach point [lrange $points 1 end] {
+            lassign $point level1 deviation1
+            if {$deviation1 > $tolerance} {
+                set share [expr {($tolerance - $deviation0) / ($deviation1 - $deviation0)}]
+                set reach [expr {$level0 + $share * ($level1 - $level0)}]
+                set open 0
+                break
+            }
+            set reach $level1
+            lassign $point level0 deviation0
         }
-        lappend reach $best
+        lappend reaches [list $reach $open]
     }
-    return [tcl::mathfunc::min {*}$reach]
+    return [lindex [lsort -real -index 0 $reaches] 0]
 }

@@ -129,40 +129,180 @@ test threshold-one-decision {a sweep with one decision fails} -body {
     stage::threshold {-0.002 -0.001} {1 1}
 } -returnCodes error -match glob -result {*one decision*}
 
-# Branch d=1 saturates at +0.65 V, branch d=0 at -0.55 V.
-proc clipped {x} {
-    set d [expr {$x > 0}]
-    set y [expr {1.923 * $x - ($d ? 1 : -1) * 0.5538}]
-    return [list [expr {min(0.65, max(-0.55, $y))}] $d]
-}
+test threshold-bisection {a bisection sequence gives the midpoint of its last bracket} -body {
+    set xs {0.0 0.008 0.004 0.002 0.001 0.0015 0.00075 0.00275}
+    set ds {0 1 1 1 0 0 0 1}
+    lmap value [stage::threshold $xs $ds] {format %.6f $value}
+} -result {0.001750 0.000000}
 
-test swing-smaller-side {the swing is the smaller of the two directions} -body {
-    set sx {}
-    set sy {}
-    set sd {}
-    foreach x {-0.8 -0.75 -0.7 -0.65 -0.6 -0.55 -0.5 -0.3 -0.1 0.1 0.3 0.5 0.55 0.6 0.65 0.7 0.75 0.8} {
-        lassign [clipped $x] y d
-        lappend sx $x
-        lappend sy $y
-        lappend sd $d
+test threshold-bisection-band {an end point decided against its side widens the band} -body {
+    set xs {0.0 -0.008 -0.004 -0.002 -0.003 -0.0025 -0.00325 -0.00125}
+    set ds {1 0 0 1 0 0 1 1}
+    lmap value [stage::threshold $xs $ds] {format %.6f $value}
+} -result {-0.002875 0.000750}
+
+# SWING
+# Ideal stage y = 2x -+ 1 on x = +-0.1 .. +-2.0, clipped at high and low.
+proc clipped_stage {high low} {
+    set xs {}
+    set ys {}
+    set ds {}
+    for {set i 1} {$i <= 20} {incr i} {
+        foreach x [list [expr {$i * 0.1}] [expr {-$i * 0.1}]] {
+            set d [expr {$x > 0}]
+            lappend xs $x
+            lappend ys [expr {min($high, max($low, 2.0 * $x - ($d ? 1.0 : -1.0)))}]
+            lappend ds $d
+        }
     }
-    set swing [stage::swing $sx $sy $sd 1.923]
-    expr {$swing > 0.45 && $swing < 0.55}
-} -result 1
+    return [list $xs $ys $ds]
+}
+set ideal_fit {slope 2.0 intercept0 1.0 intercept1 -1.0}
+
+proc rounded {values} { lmap value $values {format %.6f $value} }
+
+test swing-known {the negative clip at 1.5 gives 1.4 plus a quarter of the last step} -body {
+    lassign [clipped_stage 2.1 -1.5] xs ys ds
+    rounded [stage::swing $xs $ys $ds $ideal_fit 0.025]
+} -result {1.425000 0.000000}
+
+test swing-smaller-positive {the positive side is picked when it is the smaller} -body {
+    lassign [clipped_stage 1.5 -2.1] xs ys ds
+    rounded [stage::swing $xs $ys $ds $ideal_fit 0.025]
+} -result {1.425000 0.000000}
+
+test swing-larger-ignored {a larger clip on the other side does not change the swing} -body {
+    lassign [clipped_stage 2.9 -1.5] xs ys ds
+    rounded [stage::swing $xs $ys $ds $ideal_fit 0.025]
+} -result {1.425000 0.000000}
+
+test swing-double {twice the outputs and tolerance give twice the swing} -body {
+    lassign [clipped_stage 2.1 -1.5] xs ys ds
+    set doubled [lmap y $ys {expr {2.0 * $y}}]
+    rounded [stage::swing $xs $doubled $ds {slope 4.0 intercept0 2.0 intercept1 -2.0} 0.05]
+} -result {2.850000 0.000000}
+
+test swing-swapped-sign {an inverted stage has the same swing} -body {
+    lassign [clipped_stage 2.1 -1.5] xs ys ds
+    set inverted [lmap y $ys {expr {-$y}}]
+    rounded [stage::swing $xs $inverted $ds {slope -2.0 intercept0 -1.0 intercept1 1.0} 0.025]
+} -result {1.425000 0.000000}
 
 test swing-order {the swing does not depend on the order of the points} -body {
-    set sx {}
-    set sy {}
-    set sd {}
-    foreach x {0.8 -0.8 0.75 -0.75 0.7 -0.7 0.65 -0.65 0.6 -0.6 0.55 -0.55 0.5 -0.5 0.3 -0.3 0.1 -0.1} {
-        lassign [clipped $x] y d
-        lappend sx $x
-        lappend sy $y
-        lappend sd $d
+    lassign [clipped_stage 2.1 -1.5] xs ys ds
+    expr {[stage::swing $xs $ys $ds $ideal_fit 0.025] eq
+        [stage::swing [lreverse $xs] [lreverse $ys] [lreverse $ds] $ideal_fit 0.025]}
+} -result 1
+
+test swing-open {a stage that never leaves its line reaches the end of the sweep} -body {
+    lassign [clipped_stage 10 -10] xs ys ds
+    rounded [stage::swing $xs $ys $ds $ideal_fit 0.025]
+} -result {3.000000 1.000000}
+
+test swing-first-off {an output off its line next to zero fails} -body {
+    lassign [clipped_stage 0.1 -1.5] xs ys ds
+    stage::swing $xs $ys $ds $ideal_fit 0.025
+} -returnCodes error -match glob -result {*already off its line}
+
+test swing-unequal {lists of unequal length fail} -body {
+    stage::swing {0.1 0.2} {0.1} {1 1} $ideal_fit 0.025
+} -returnCodes error -match glob -result {*equal lists}
+
+# Interval (first 21 rows) and extended sweep of the first stage bench at fast, which read a swing of
+# 554 mV: the first interval point was 1 mV off while the bias settled.
+proc stage_case {name} {
+    set handle [open [file join $::root tests cases $name]]
+    gets $handle
+    set xs {}
+    set ys {}
+    set ds {}
+    while {[gets $handle line] >= 0} {
+        lassign $line x y d
+        lappend xs $x
+        lappend ys $y
+        lappend ds $d
     }
-    set first [stage::swing $sx $sy $sd 1.923]
-    set second [stage::swing [lreverse $sx] [lreverse $sy] [lreverse $sd] 1.923]
-    expr {$first == $second}
+    close $handle
+    return [list $xs $ys $ds]
+}
+
+proc case_swing {xs ys ds} {
+    set fit [stage::fit [lrange $xs 0 20] [lrange $ys 0 20] [lrange $ds 0 20]]
+    lindex [stage::swing $xs $ys $ds $fit 2e-3] 0
+}
+
+test swing-fast-case {the fast case reaches past 970 mV and stops before 1031 mV} -body {
+    lassign [stage_case stage_fast.txt] xs ys ds
+    set swing [case_swing $xs $ys $ds]
+    expr {$swing > 0.970 && $swing < 1.031}
+} -result 1
+
+test swing-one-point {1 mV on any one point moves the swing by one step of 63 mV at most} -body {
+    lassign [stage_case stage_fast.txt] xs ys ds
+    set swing [case_swing $xs $ys $ds]
+    set worst 0.0
+    for {set i 0} {$i < [llength $ys]} {incr i} {
+        foreach error {-0.001 0.001} {
+            set moved [lreplace $ys $i $i [expr {[lindex $ys $i] + $error}]]
+            set worst [expr {max($worst, abs([case_swing $xs $moved $ds] - $swing))}]
+        }
+    }
+    expr {$worst <= 0.063}
+} -result 1
+
+# POST
+# A stage.data table of the bench's 37 cycles for an ideal stage with slope k, clipped at +-0.9 V, whose
+# comparator decides high above threshold. The threshold cycles take the given fine inputs.
+proc stage_table {name threshold fine} {
+    set k 1.923
+    set vr 0.6
+    set inputs $fine
+    for {set i 0} {$i <= 20} {incr i} { lappend inputs [expr {(-0.92 + 0.092 * $i) * $vr}] }
+    foreach u {1.012 1.104 1.196 1.288} { lappend inputs [expr {$u * $vr}] [expr {-$u * $vr}] }
+    set rows {}
+    for {set i 0} {$i <= 7450} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set j [expr {int(floor(($t - 0.25e-6) / 1e-6))}]
+        set phase [expr {$t - 0.25e-6 - $j * 1e-6}]
+        set x [lindex $inputs [expr {max(0, min(36, $j))}]]
+        set d [expr {$x > $threshold}]
+        set y 0.0
+        set dec 0.0
+        if {$j >= 0 && $phase >= 0.5e-6} {
+            set y [expr {min(0.9, max(-0.9, $k * $x - ($d ? 1 : -1) * ($k - 1) * $vr))}]
+            set dec [expr {$d ? 1.2 : 0.0}]
+        }
+        lappend rows "$t $x $y $dec"
+    }
+    write_table $name "time x y v(dec)" $rows
+    return [file dirname [file join $::scratch $name]]
+}
+
+proc run_post {folder} {
+    set code [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh [file join $::root benches stage_post.tcl] 2>@1} output]
+    return [list $code $output]
+}
+
+test post-figures {an ideal stage gives every figure} -body {
+    makeDirectory ideal
+    stage_table ideal/stage.data 0.00175 {0.0 0.008 0.004 0.002 0.001 0.0015 0.00075 0.00275}
+    lassign [run_post [file join $::scratch ideal]] code output
+    set names [regexp -all -inline -line {^\w+(?= = )} $output]
+    regexp {slope = (\S+)} $output -> slope
+    regexp {threshold_mv = (\S+)} $output -> threshold
+    regexp {escape_share = (\S+)} $output -> escape
+    list $code $names [near $slope 1.923 1e-4] $threshold [near $escape [expr {1.75e-3 / (0.077 * 0.6 / 1.923)}] 2e-4]
+} -result {0 {slope swing_margin_mv swing_mv threshold_mv threshold_band_mv offset_mv escape_share} 1 1.750 1}
+
+test post-one-decision {a threshold search with one decision leaves the other figures printed and fails} -body {
+    makeDirectory above
+    stage_table above/stage.data -0.05 {0.0 -0.008 -0.012 -0.014 -0.015 -0.0155 -0.01675 -0.01475}
+    lassign [run_post [file join $::scratch above]] code output
+    list $code [regexp -all -inline -line {^\w+(?= = )} $output] [regexp {missing threshold: .*one decision} $output]
+} -result {1 {slope swing_margin_mv swing_mv offset_mv} 1}
+
+test post-missing-table {a run folder without stage.data fails} -body {
+    lindex [run_post [makeDirectory empty]] 0
 } -result 1
 
 # DIVERGENCE
