@@ -141,6 +141,29 @@ test threshold-bisection-band {an end point decided against its side widens the 
     lmap value [stage::threshold $xs $ds] {format %.6f $value}
 } -result {-0.002875 0.000750}
 
+# THRESHOLD SEARCH
+# The bench's search driven by an ideal comparator: the codes (0.25 mV) of its eight cycles, then the
+# code after the search ends.
+proc search_codes {threshold} {
+    set binary [makeFile {} threshold_search.vvp]
+    exec iverilog -g2012 -o $binary [file join $::root tests cases threshold_search_tb.sv] \
+        [file join $::root benches threshold_search.sv]
+    lindex [split [exec vvp -n $binary +threshold=$threshold] "\n"] 0
+}
+
+test search-positive {a threshold of 1.75 mV is bracketed and probed 1 mV either side} -body {
+    search_codes 1.75
+} -result {0 32 16 8 4 6 3 11 0}
+
+test search-negative {a threshold of -5.3 mV is found within 0.25 mV} -body {
+    search_codes -5.3
+} -result {0 -32 -16 -24 -20 -22 -25 -17 0}
+
+test search-out-of-range {a threshold beyond 16 mV leaves one decision} -body {
+    set codes [lrange [search_codes 20] 0 7]
+    stage::threshold [lmap code $codes {expr {$code * 0.25e-3}}] [lmap code $codes {expr {$code * 0.25 > 20}}]
+} -returnCodes error -match glob -result {*one decision*}
+
 # SWING
 # Ideal stage y = 2x -+ 1 on x = +-0.1 .. +-2.0, clipped at high and low.
 proc clipped_stage {high low} {
