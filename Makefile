@@ -34,9 +34,14 @@ doc/stage_layout.png: scripts/layout/stage.py build/gds/stage.gds
 	$(PYTHON_EXE) scripts/layout/stage.py build/gds/stage.gds --png $@
 
 # SEQUENCER
-rtl: build/rtl/sequencer.vvp
+rtl: build/rtl/sequencer.vvp build/rtl/threshold_search.vvp
 
 build/rtl/sequencer.vvp: rtl/sequencer.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -o $@ $<
+
+# the stage bench's threshold search runs beside the circuit under d_cosim
+build/rtl/threshold_search.vvp: benches/threshold_search.sv
 	@mkdir -p $(@D)
 	iverilog -g2012 -o $@ $<
 
