@@ -27,9 +27,6 @@ xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core
 .ic v(dec_a)=0 v(dec_b)=0
 
 .control
-* the sequencer's XSPICE bridges make ngspice lower trtol from 7 to 1, which doubles the time points
-* although the logic only changes at clock edges, so the default is restored
-set xtrtol=7
 save i(viavdd) i(viib)
 tran 5n 20u 0 20n
 let itotal = i(viavdd) + i(viib)

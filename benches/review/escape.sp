@@ -32,9 +32,6 @@ ikickn xcore.xsb.sumn 0 pulse(0 80u 26.5u 0.1n 0.1n 1n 1)
 .options reltol=1e-3 cshunt=1e-16
 
 .control
-* the sequencer's XSPICE bridges make ngspice lower trtol from 7 to 1, which doubles the time points
-* although the logic only changes at clock edges, so the default is restored
-set xtrtol=7
 save v(xcore.outp_a) v(xcore.outn_a) v(xcore.outp_b) v(xcore.outn_b) v(dec_a) v(dec_b)
 + v(valid) v(b0) v(b1) v(seed) i(viavdd) i(viib)
 tran 5n 51u 0 10n

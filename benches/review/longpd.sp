@@ -28,9 +28,6 @@ xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core
 .options reltol=1e-3 cshunt=1e-16
 
 .control
-* the sequencer's XSPICE bridges make ngspice lower trtol from 7 to 1, which doubles the time points
-* although the logic only changes at clock edges, so the default is restored
-set xtrtol=7
 save v(xcore.outp_a) v(xcore.outn_a) v(xcore.outp_b) v(xcore.outn_b) v(dec_a) v(dec_b)
 + v(valid) v(b0) v(b1) i(viavdd) i(viib)
 tran 10n 1074u 0 20n
