@@ -75,16 +75,48 @@ cycle, and a hold_b planned one cycle ahead released B one cycle early. A then s
 hold or seed of the current cycle. The latch still depends on ph2 falling after hold_b changes, a race
 with a margin of 2 to 5.6 ns in the phase generator bench, which stays listed.
 
-Whole-circuit transients still stop (open)
-------------------------------------------
+Whole-circuit transients stop after a Newton blow-up (open)
+-----------------------------------------------------------
 
-With the phase generator's header gone, the stage bench at typical and fast, the wake-up bench at fast
-and the divergence bench at typical and fast run to the end, but the stage bench at slow, half of the
-finished mismatch samples, the loop and wake-up benches at typical (22.8 us) and the wake-up bench at
-slow (71.8 us) still stop with "timestep too small", and the divergence and power-down benches at slow
-fail their operating point. Every report names an ibias node, which points at the bias cell's input
-branch (a short power-down switch in series with the vbn diode) rather than at the bench mirror. With
-cshunt (0.1 fF from every node to ground, far below any wire load) the loop and wake-up benches get
-through at typical, and the loop runs its 149 us in 15.5 minutes, but the wake-up bench then stops at
-slow and fast. The other benches keep the project's options until the cause in the bias input branch
-is found, and every row that stops stands in the pending list.
+With the phase generator's header gone, the stage bench at slow, 7 of the 24 mismatch samples at
+typical, the settle bench at slow and the wake-up bench at slow still stop with "timestep too
+small", and the divergence bench at slow fails its operating point. Every report names a node of the
+ibias chain (xib.pref, ibias, ibias_s, ibias_host), so the bias cell's input branch and the bench
+mirror were suspected first.
+
+The ibias chain is not involved. We compiled the kit's PSP103 source with print statements added
+(for diagnosis only, the benches keep the kit's compiled model) and dumped every device's terminal
+voltages in each Newton iteration around a stop of the stage bench at slow. The accepted point before
+the stop is normal, with pref at 0.531 V, ibias at 0.372 V and vbn at 0.358 V. The next step of 3 ns
+begins 14 ns after a falling clk edge, where phase 2 starts. In its second iteration busy1 swings
+from 0.98 V to 0 V as gap1_slow crosses its inverter's threshold, the stack node of the p2e gate goes
+to 3.4 V, and the phase outputs and the load stage's comparator latch follow. Within 25 iterations the
+node voltages reach 7e7 V, where the model's gate-current and junction terms overflow and every device
+returns NaN.
+
+Two properties of the simulator turn this ordinary failed step into a stop:
+
+- PSP103 has no voltage limiting, and ngspice raises any transient iteration limit below 100 to 100,
+  so a diverging attempt runs on into overflow instead of being cut early.
+- ngspice restarts a rejected step from the last Newton iterate for Verilog-A (OSDI) devices rather
+  than from a predicted solution. Once an iterate holds NaN, every retry at a shorter step evaluates
+  NaN, and the step falls to its minimum. In the dump all 539 devices returned NaN in every retry, from
+  0.37 ns down to 1e-19 s.
+
+The reported node is only the lowest-numbered node that fails the convergence test, and every bench
+instantiates its ibias source first. Moving the source instance to the end of the stage deck let the
+same run finish, and a second build of the same model source moved the stop from 2.76 us to 45.76 us.
+Every stop of the stage bench at slow (2.76, 4.76, 6.76 and 45.76 us, under unrelated changes) lies
+14 ns after a falling clk edge. This is also why each single change tried earlier (a capacitor on
+pref, rshunt, trapezoidal integration, cshunt, reltol, chgtol, other bench sources) only moved a stop:
+it changes the rounding, and with it the attempt that blows up. The operating points that fail at slow
+show the same overflow (9e8 V at an OTA CMFB switch), and gmin and source stepping restart from the
+NaN solution.
+
+Reproducer: ``signoff sim signoff/fraying_map.toml stage --corner slow --samples 0`` stops at 4.76 us
+after about a minute. Its ``run.sp`` runs by hand with ``ngspice -b run.sp``, and ``mdump`` after the
+stop shows a factored matrix full of NaN.
+
+The bench ibias source now has a 1 GOhm output resistance, and its output device is the compliance
+limit, so with the IP's input switch open ibias rests at avdd with no current. This changed where the
+runs stop, not whether they stop. The stops stay open and their rows stay pending.

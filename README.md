@@ -42,7 +42,7 @@ a model.
 | DM phase margin, deg | at least 60 | 78.9 | 87.7 | 72.8 |
 | CM phase margin, deg | at least 45 | 60.6 | 66.7 | 55.3 |
 | divergence, cycles | at most 16 | 10 | not measured (2) | 12 |
-| power-down current, nA | at most 200 | 10.9 | not measured (2) | 139.8 |
+| power-down current, nA | at most 200 | 10.9 | 6.2 | 139.8 |
 | loop bit rate, Mbit/s | at least 2.0 | 2.0000 | | |
 | loop supply current, uA | at most 30 | 26.81 | | |
 | wake-up first valid bit, us | at most 20 | 17.15 | not measured (1) | not measured (1) |
@@ -50,6 +50,8 @@ a model.
 
 (1) ngspice stopped with "timestep too small": the stage bench at slow, the wake-up bench at slow
 (13.3 us) and at fast (4.8 us), the settle bench at slow (10.3 us). (2) The operating point at slow failed.
+Both come from a Newton attempt at a phase edge that overflows to NaN, not from the ibias chain that
+the reports name (Design failures, doc/failures.rst).
 
 In the loop bench at typical the core wakes up, is seeded and runs the map for 128 cycles after the
 first valid pair: all 256 bits count (2.0000 Mbit/s) and avdd with ibias draws 26.81 uA. `make loop`
