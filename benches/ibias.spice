@@ -4,14 +4,13 @@
 .subckt ibias_source avdd vbench ibias
 
 * REFERENCE LEG
-iref pref 0 1u
-rref pref 0 1g                     ; reference output resistance, 0.05 % of iref
 xmref pref pref vbench vbench sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+iref pref 0 1u
 
 * OUTPUT
-* The output device is the compliance limit. With the IP's input switch open it enters triode, and
-* ibias rests at avdd with no current, so power-down draws nothing from this source.
+* The output device is the source impedance and the compliance limit: 21 to 39 MOhm over the corners,
+* and 90 % of the current at 0.11 to 0.13 V below avdd. With the IP's input switch open it enters
+* triode and ibias rests at avdd with no current.
 xmout ibias pref avdd avdd sg13_lv_pmos w=2u l=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-rout ibias avdd 1g                 ; source output resistance, 0.07 % of 1 uA at the pin's 0.37 V
 
 .ends ibias_source

@@ -24,8 +24,8 @@ xhost avdd dvdd 0 vbench clk_in en rst_n clk ibias_host pd hold hold_b seed dec_
 xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core
 
 * Decisions and bit counts only: a looser relative tolerance halves the run time. 0.1 fF from every
-* node to ground, far below any wire load, lets ngspice through the bias start-up steps where it
-* otherwise stops with "timestep too small".
+* node to ground, far below any wire load, only moves the Newton overflow at a phase edge that stops
+* these runs at typical without it; the cause is not removed.
 .options reltol=1e-3 cshunt=1e-16
 
 .control

@@ -89,8 +89,8 @@ The ibias chain is not involved. We compiled the kit's PSP103 source with print 
 voltages in each Newton iteration around a stop of the stage bench at slow. The accepted point before
 the stop is normal, with pref at 0.531 V, ibias at 0.372 V and vbn at 0.358 V. The next step of 3 ns
 begins 14 ns after a falling clk edge, where phase 2 starts. In its second iteration busy1 swings
-from 0.98 V to 0 V as gap1_slow crosses its inverter's threshold, the stack node of the p2e gate goes
-to 3.4 V, and the phase outputs and the load stage's comparator latch follow. Within 25 iterations the
+from 0.98 V to 0 V as gap1_slow crosses its inverter's threshold, in the third the stack node of the
+p2e gate goes to 3.4 V, and the phase outputs and the load stage's comparator latch follow. Within 25 iterations the
 node voltages reach 7e7 V, where the model's gate-current and junction terms overflow and every device
 returns NaN.
 
@@ -107,16 +107,20 @@ The reported node is only the lowest-numbered node that fails the convergence te
 instantiates its ibias source first. Moving the source instance to the end of the stage deck let the
 same run finish, and a second build of the same model source moved the stop from 2.76 us to 45.76 us.
 Every stop of the stage bench at slow (2.76, 4.76, 6.76 and 45.76 us, under unrelated changes) lies
-14 ns after a falling clk edge. This is also why each single change tried earlier (a capacitor on
+13 to 15 ns after a falling clk edge. This is also why each single change tried earlier (a capacitor on
 pref, rshunt, trapezoidal integration, cshunt, reltol, chgtol, other bench sources) only moved a stop:
 it changes the rounding, and with it the attempt that blows up. The operating points that fail at slow
-show the same overflow (9e8 V at an OTA CMFB switch), and gmin and source stepping restart from the
-NaN solution.
+show the same overflow (9e8 V at an OTA CMFB switch in the divergence bench), and NaN appears again
+during gmin and source stepping.
 
-Reproducer: ``signoff sim signoff/fraying_map.toml stage --corner slow --samples 0`` stops at 4.76 us
-after about a minute. Its ``run.sp`` runs by hand with ``ngspice -b run.sp``, and ``mdump`` after the
+Reproducer: ``signoff sim signoff/fraying_map.toml stage --corner slow --samples 0`` stops at 2.76 us
+after 40 s of CPU time. Its ``run.sp`` runs by hand with ``ngspice -b run.sp``, and ``mdump`` after the
 stop shows a factored matrix full of NaN.
 
-The bench ibias source now has a 1 GOhm output resistance, and its output device is the compliance
-limit, so with the IP's input switch open ibias rests at avdd with no current. This changed where the
-runs stop, not whether they stop. The stops stay open and their rows stay pending.
+The bench ibias source is not the cause either. Its output device already gives it a real source
+impedance (21 to 39 MOhm over the corners) and a compliance limit (90 % of the current at 0.11 to
+0.13 V below avdd), so with the IP's input switch open ibias rests at avdd with no current. A 1 GOhm
+added across the output and the reference moved the stops as every other change did: the power-down
+bench at slow then finished (6.2 nA), while the divergence bench, which finished at typical and fast
+before, stopped at 11.0 us and 12.5 us, each about 10 ns after a clk edge. The source was left as it
+was. The stops stay open and their rows stay pending.

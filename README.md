@@ -42,7 +42,7 @@ a model.
 | DM phase margin, deg | at least 60 | 78.9 | 87.7 | 72.8 |
 | CM phase margin, deg | at least 45 | 60.6 | 66.7 | 55.3 |
 | divergence, cycles | at most 16 | 10 | not measured (2) | 12 |
-| power-down current, nA | at most 200 | 10.9 | 6.2 | 139.8 |
+| power-down current, nA | at most 200 | 10.9 | not measured (2) | 139.8 |
 | loop bit rate, Mbit/s | at least 2.0 | 2.0000 | | |
 | loop supply current, uA | at most 30 | 26.81 | | |
 | wake-up first valid bit, us | at most 20 | 17.15 | not measured (1) | not measured (1) |
