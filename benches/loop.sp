@@ -26,7 +26,7 @@ xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core
 
 * Decisions and bit counts only: a looser relative tolerance halves the run time. 0.1 fF from every
 * node to ground, far below any wire load, only moves the Newton overflow at a phase edge that stops
-* these runs at typical without it; the cause is not removed.
+* these runs at typical without it. It does not remove the cause.
 .options reltol=1e-3 cshunt=1e-16
 
 .control
