@@ -50,6 +50,8 @@ a model.
 
 (1) ngspice stopped with "timestep too small": the stage bench at slow, the wake-up bench at slow
 (13.3 us) and at fast (4.8 us), the settle bench at slow (10.3 us). (2) The operating point at slow failed.
+Both come from a Newton attempt at a phase edge that overflows to NaN, not from the ibias chain that
+the reports name (Design failures, doc/failures.rst).
 
 In the loop bench at typical the core wakes up, is seeded and runs the map for 128 cycles after the
 first valid pair: all 256 bits count (2.0000 Mbit/s) and avdd with ibias draws 26.81 uA. `make loop`
