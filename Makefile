@@ -54,12 +54,14 @@ sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),typical)
 
 # REVIEW RUNS
-# whole-circuit cases too long for CI: the escape at typical and slow, the long power-down at fast
+# cases too long for CI: the escape share over 24 samples at slow, the escape at typical and slow,
+# the long power-down at fast
 REVIEW := build/review.toml
 
 review: all
 	sed '/^# FAULTS/,$$d' $(CONFIG) > $(REVIEW)
 	cat benches/review/benches.toml >> $(REVIEW)
+	signoff sim $(REVIEW) stage --corner slow --samples 24
 	signoff sim $(REVIEW) escape --corner typical,slow --samples 0
 	signoff sim $(REVIEW) longpd --corner fast --samples 0
 

@@ -97,6 +97,34 @@ or still fails, and the row stands in ``signoff/pending``.
      - en clears the synchroniser asynchronously, so pd and valid follow a falling en without a clock,
        and the next enable runs the whole sequence.
      - ``rtl/sequencer.sv``. Pending: the sequencer bench case that stops clk after en falls.
+   * - C1
+     - The stage bench at slow stopped at 2.76 us with "timestep too small ... node xib.pref", as did
+       settle and wake-up at slow, 7 of 24 mismatch samples, and the operating points of divergence
+       and power-down at slow.
+     - serious
+     - Cause found, not removed. A Newton attempt 3 to 15 ns after a clock edge diverges in the phase
+       generator (a slow delay node into its inverter, then the p2e gate's PMOS stack) and overflows
+       the kit's PSP103 model, which has no voltage limiting, to NaN; ngspice restarts OSDI devices
+       from that iterate, so every retry fails. The node named is only the lowest-numbered one. The
+       bench ibias mirror already has 21 to 39 MOhm of output resistance and its output device as
+       compliance limit, and it is not the cause (``doc/failures.rst``).
+     - Pending row ``convergence`` and every row that stops; the reproducer is the stage bench at slow.
+   * - C2
+     - At fast the swing read 554 mV although the output was linear to 0.97 V, because one point
+       1 mV off broke a local-slope walk.
+     - serious
+     - The swing is where an output first leaves its decision's fitted line by 2 mV, and the sweep
+       starts after the CMFB has settled.
+     - ``tests/post.test``: one point 1 mV off moves the swing by at most one step; known answers, a
+       factor of 2, a swapped sign, both orders of unequal sides. ``stage`` bench at fast.
+   * - C3
+     - Five of 24 samples had thresholds outside the +-2 mV sweep and printed no slope.
+     - serious
+     - Bisection over +-15.75 mV by a bench-side state machine under d_cosim, from the stage's own
+       decisions, then 1 mV either side; every figure printed on its own. The thresholds measured at
+       typical spread about 4.4 mV rms in the first cut, so +-16 mV is about 3.5 sigma of that spread,
+       not six; a wider search stopped in the simulator and waits for C1.
+     - ``stage`` bench; ``tests/post.test`` runs the state machine against an ideal comparator in Icarus.
    * - C4
      - Twelve mismatch samples at typical gave residue offsets of about 4.5 mV sigma and escape shares
        up to 0.45, so a six-sigma part used more than the room.
@@ -104,8 +132,16 @@ or still fails, and the row stands in ``signoff/pending``.
      - OTA loads 2 um / 4 um (strong inversion, their offset share falls as 1/L), input pair 24 um /
        0.75 um, comparator pair 6 um / 1.5 um. The estimate from the kit's mismatch is 3.2 mV sigma at
        the residue, against 4.3 mV before. Offset storage stays the fallback.
-     - Project row ``escape_share_slow``: the stage bench at slow over 24 samples, three sigma of the
-       escape share at most 0.5.
+     - Row ``escape_share_slow`` of ``make review`` (outside CI for its 150 CPU minutes): the stage
+       bench at slow over 24 samples, three sigma of the escape share at most 0.5.
+   * - C5
+     - CI took 70 minutes on 8 cores, the stage bench 7 CPU minutes a run for 30 runs, and the loop
+       bench started last.
+     - serious
+     - The stage bench runs 37 cycles instead of 48 with a 50 ns largest step; the long whole-circuit
+       benches come first in the configuration; the two configurations run side by side. The phase
+       generator is still simulated in full (232 of the 540 PSP devices).
+     - The measured CI time and each bench's CPU time are in the README.
    * - C6
      - The five schematics were written by scripts and compared with their output in the tests.
      - style
@@ -136,3 +172,9 @@ or still fails, and the row stands in ``signoff/pending``.
      - Project row ``seed_hold_b`` on the ``wakeup`` bench at every corner (B's residue in the seed
        cycle, about 550 mV if released early); the phase generator bench gives a margin of 502 to
        505 ns at the crossing corners (``make crossings``).
+   * - C10
+     - settle read 1.40 mV at fast against 0.03 mV at slow.
+     - minor
+     - The ten-times-longer reference copy's CMFB leaked during its long sample phases at 85 C. Only
+       its amplify phase is stretched now.
+     - ``settle`` bench: 0.0042 mV at typical, 0.046 mV at fast and 0.033 mV at slow in its own runs.

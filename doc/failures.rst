@@ -158,3 +158,59 @@ which in strong inversion falls as 1/L, so they are now 2 um / 4 um (W/L 1/2, st
 their mirror diode 0.58 um / 4 um; the input pair keeps W/L 32 at 24 um / 0.75 um. The comparator's
 input pair doubled to 6 um / 1.5 um. Longer loads than 4 um put more gate on the CMFB's load-gate node
 and cut the CM phase margin to 37 degrees (tried at 8 um), so 4 um is where the CMFB allows.
+
+One point ended the swing walk
+------------------------------
+
+At fast the stage bench read a swing of 554 mV although the output was linear to about 0.97 V. The
+walk compared local slopes between points 20 mV apart against a 1 % limit, and the first interval
+point, taken while the CMFB was still coming up from its operating point at 0.15 V, was 1 mV off,
+which read as a 3.7 % slope error. The swing is now where an output first leaves its decision's
+fitted line by 2 mV (the residue accuracy that the settle row asks for), and the interval sweep only
+starts after eight cycles of threshold search, by which time the common mode has settled.
+
+Threshold sweep narrower than the offset
+----------------------------------------
+
+The threshold sweep spanned +-2 mV in 0.5 mV steps, and five of 24 mismatch samples at typical had
+thresholds outside it, down to -7.25 mV. The post then stopped before it printed the slope. A small
+SystemVerilog state machine under d_cosim now bisects the fine input over +-15.75 mV from the stage's
+own decisions, and every figure that can be computed is printed on its own.
+
+XSPICE lowered trtol
+--------------------
+
+Once the threshold search put an XSPICE device into the stage bench, ngspice lowered trtol from 7 to
+1 and the bench took twice as many time points. The stage bench sets xtrtol back to 7, and its slope,
+offset and swing agree with the bench without XSPICE. The same setting in the whole-circuit benches,
+which have always run with trtol 1 because of the sequencer, halved the wake-up run but let the loop
+escape at typical after the first valid pair, so those benches keep trtol 1.
+
+The settle reference leaked at 85 C
+-----------------------------------
+
+The settle bench compares a 45 %-duty copy with a copy whose phases are ten times longer. At fast the
+reference copy's CMFB leaked during its 5.5 us sample phases, and its output common mode fell by
+about 17 mV/us while shorted, so its residue lay 0.5 mV off the short copy's before either had
+settled, and the row read 1.40 mV. Only the reference's amplify phase is now stretched.
+
+Drawn stage: wiring beside the summing nodes
+--------------------------------------------
+
+The first wiring of the drawn stage gave a slope of 1.829 and a residue offset of 76 mV. Its trunks sat
+in alphabetical order at the far right, so differential pairs ran side by side for over 100 um and the
+sump track ran beside the cfp track (22.7 fF between them, 137 fF on sump in all). Guard tracks, own
+trunks for sump and sumn at the left edge and trunks placed near their terminals brought the slope
+back to 1.9157 and the whole stage's wiring from 2764 to 1605 fF. A p, n, n, p order of the capacitor
+rows left the summing nodes with 18 and 6 fF to ground and a residue offset of -8.4 mV; the p, n, p, n
+order gives 12.2 and 11.1 fF and +1.7 mV.
+
+Drawn stage: comparator threshold follows its wiring
+----------------------------------------------------
+
+The comparator's latch nodes carry only a few femtofarads of their own, and in its cell bench 1 fF
+more on one latch node moves the threshold by -7.8 mV. Over the wiring variants tried, the extracted
+comparator's threshold ranged from -24 to +14 mV; it is -2.4 mV for the committed layout. The
+comparator's rows now mirror each other about the input pair, with the tail split at both ends, which
+reduced the imbalance without removing it (8.1 fF against 6.6 fF from the two latch nodes to avss).
+A less sensitive comparator (larger latch devices or matched load capacitors) is still to do.

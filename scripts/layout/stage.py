@@ -351,6 +351,10 @@ def draw_array(drawing, devices):
         dummy(r, columns - 1, True)
         for position, letter in enumerate(pattern):
             group = code[letter]
+            # a group with fewer units than the pattern leaves its last positions as dummies
+            if used[(group, side)] >= len(groups[(group, side)]):
+                dummy(r, position + 1, False)
+                continue
             name = groups[(group, side)][used[(group, side)]]
             used[(group, side)] += 1
             x = column_x(position + 1)
