@@ -132,6 +132,76 @@ bench at slow then finished (6.2 nA), while the divergence bench, which finished
 before, stopped at 11.0 us and 12.5 us, each about 10 ns after a clk edge. The source was left as it
 was. The stops stay open and their rows stay pending.
 
+With the present sources the reproducer above stops at 34.25 us after 7.7 minutes of CPU time.
+
+We then tried to take the slow ramps out of the phase generator. Each of the four delays (lead1,
+lead2, gap1, gap2) became a chain of short stages, so that no node ramps for 10 ns into a fast gate
+and the timestep stays short through the whole delay. The short delay (sha, shb) was left as it was,
+because no stop lies near 50 ns after an edge. None of the variants was kept. For reference, the
+phase generator bench gives the following figures for the drawn circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Non-overlap (ns)
+     - Lead (ns)
+     - Short (ns)
+     - avdd (uA)
+     - Power-down (nA)
+   * - typical
+     - 8.62
+     - 3.36
+     - 58.4
+     - 1.21
+     - 9.8
+   * - slow
+     - 11.71
+     - 4.50
+     - 63.6
+     - 0.98
+     - 6.7
+   * - fast
+     - 5.81
+     - 2.80
+     - 59.3
+     - 1.92
+     - 88.6
+
+The variants:
+
+- Symmetric inverter chains of L = 1 um (7 stages for the lead, 17 for the gap), with a NAND that
+  lets the phase rise at once and fall with the delayed copy. The operating point of the phase
+  generator bench failed at typical and slow, while the stage bench at slow passed its operating
+  point.
+- The same with L = 2 um and 3 and 5 stages. The non-overlap was 7.7, 8.4 and 7.6 ns at typical,
+  slow and fast, the lead 4.7 to 5.3 ns, 1.29 uA at typical. The power-down current rose to 10.5 nA at
+  typical and 153 nA at fast. The wake-up bench at fast ran past its stop at 4.75 us for 4 minutes
+  before it was ended, but the stage bench at slow now failed its operating point.
+- Skewed inverters without a NAND, each stage delaying only the edge that follows a falling input
+  through one long device (L = 2 um for the lead, 2.5 um for the gap, 3 and 5 stages, L = 0.5 um for
+  the others). This gave the flattest timing: non-overlap 8.0, 8.9 and 8.0 ns, lead 3.2, 3.7 and
+  3.1 ns, short 58.4, 63.6 and 59.2 ns, 1.25 uA at typical. The power-down current was 12.0 nA at
+  typical and 156 nA at fast, which would take the power-down row (139.8 nA at fast) past 200 nA.
+  The wake-up bench at fast ran to its end (81 us, 859 s of CPU time) where it had stopped at
+  4.75 us, but its post found no settled counted bit after the enable at 2.1 us. Whether the new
+  timing or the loop itself caused this was not found. The operating points of the stage and settle
+  benches at slow failed, and those of the divergence and power-down benches at slow failed as before.
+- Skewed inverters with L = 0.13 um short devices (the lead at L = 1.5 um, the gap at 2 um) leaked
+  less (125 nA at fast) but gave only 4.2 ns of non-overlap. Two further variants, with the long
+  devices at L = 1 um on small MIM capacitors or with the gap at L = 2.4 um, again failed the stage
+  operating point at slow, while one with L = 1 um and no capacitors passed it.
+
+Two findings from these runs hold for any later attempt:
+
+- The extra power-down current comes from the short devices of the chains. After the delayed edge
+  has passed, which is the state that pd leaves them in, every stage has its short device off, so
+  each added stage adds leakage at fast, and long devices leak more than L = 0.13 um in this kit.
+- The operating points at slow follow the rounding just as the transient stops do: variants that
+  differ in one length pass or fail the same bench. Since the hold and seed latches are opaque at
+  t = 0 (clk low), their state in the operating point is not defined by the circuit, which is the
+  first suspect for this.
+
 Divergence bench lost its starting difference
 ---------------------------------------------
 
