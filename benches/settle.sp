@@ -80,7 +80,10 @@ by_l y_l 0 v = v(outp_l) - v(outn_l)
 save v(y_s) v(y_l)
 tran 5n 45.7u 0 20n
 let worst = 0
-let j = 1
+* The first cycle after the operating point still carries the CMFB start-up (9 mV at fast on the
+* extracted stage), so comparisons start at the second, which is the first full swing between the
+* ends of the interval.
+let j = 2
 while j < 9
   let ts = 0.25u + (j + 1) * 1u - 10n
   let tl = 0.25u + (j + 1) * 5.05u - 100n

@@ -284,3 +284,12 @@ comparator's threshold ranged from -24 to +14 mV; it is -2.4 mV for the committe
 comparator's rows now mirror each other about the input pair, with the tail split at both ends, which
 reduced the imbalance without removing it (8.1 fF against 6.6 fF from the two latch nodes to avss).
 A less sensitive comparator (larger latch devices or matched load capacitors) is still to do.
+
+Settle compared the start-up cycle
+----------------------------------
+
+With the extracted stage in the settle bench, fast read 9.0 mV. Every compared cycle but the first
+agreed within 0.5 mV; the first one after the operating point still carried the CMFB start-up in one
+of the two copies. The comparisons now start at the second cycle, the first full swing between the
+ends of the interval, so the largest steps are still compared (0.42, 0.50 and 0.47 mV at typical,
+slow and fast from the same runs).

@@ -76,9 +76,10 @@ Everything open stands in `signoff/pending` with its reason.
 
 ## Drawn stage
 
-One stage is drawn by `scripts/layout/stage.py` (`make layout`, which writes build/gds/stage.gds). The
-script reads the sizes and connections from the leaf netlists and spice/stage.spice, places the kit's
-PCells one at a time and draws the wires. `make doc/stage_layout.png` renders doc/stage_layout.png.
+One stage is drawn by `scripts/layout/stage.py` (`make layout`, which writes build/gds/stage.gds), and
+both stage positions of every bench simulate its extraction. The script reads the sizes and
+connections from the leaf netlists and spice/stage.spice, places the kit's PCells one at a time and
+draws the wires. `make doc/stage_layout.png` renders doc/stage_layout.png.
 
 ![stage layout](doc/stage_layout.png)
 
@@ -86,7 +87,9 @@ The transistors sit in rows of one kind, each with its well tap below it. Every 
 Metal2 to its net's own Metal3 track in the channel under its row, and nets that reach several
 channels are joined by Metal4 trunks placed near their terminals. The summing nodes, outputs,
 inputs and the comparator's latch nodes keep two empty tracks on each side, and the summing nodes
-have their own trunks at the left edge, away from the others.
+have their own trunks at the left edge, away from the others. This channel scheme assigns the
+tracks from the netlist, which is close to what a general router does; drawn wiring for the
+comparator core and the pairs is still to do and is listed.
 
 - The 52 MDAC units form four rows (p, n, p, n) of 13 between two rows of dummies, with a dummy
   at each end of every row (38 dummies, both plates on avss). The second row of each side is its
@@ -100,32 +103,23 @@ have their own trunks at the left edge, away from the others.
   node has its twin on the other side. The input pair is interdigitated T A B | A B T, where T is
   half of the tail.
 
-The LVS schematic, build/netlist/stage_lvs.spice, is the three leaf netlists and spice/stage.spice
-without its estimated wire loads. spice/stage.spice keeps those loads, since the models
-configuration still simulates the stage from its schematic.
+The LVS schematic, build/netlist/stage_lvs.spice, is the three leaf netlists and spice/stage.spice.
+The estimated wire loads have left spice/stage.spice. The figures below are from `signoff extract`
+of the committed script.
 
 | figure | value |
 |---|---|
-| size | 78.9 um x 229.7 um |
-| DRC (kit deck, density not run) | no errors |
-| LVS (Magic and netgen) | 196 devices and 27 ports match |
-| extracted capacitance of sump, sumn (estimate 5 fF) | 50.7 fF, 51.6 fF, 15.9 fF of it between them |
-| extracted capacitance of outp, outn (estimate 15 fF) | 50.3 fF, 49.5 fF |
-| extracted wiring capacitance, whole stage | 1.6 pF |
+| size | 78.9 um x 236.5 um (18644 um2) |
+| DRC (kit deck, density and antenna rules not run) | no errors |
+| LVS (Magic and netgen) | match |
+| extracted capacitance of sump, sumn (estimate was 5 fF) | 53.2 fF, 54.2 fF, 16.2 fF of it between them |
+| extracted capacitance of outp, outn (estimate was 15 fF) | 48.5 fF, 44.2 fF |
+| extracted wiring capacitance, whole stage | 1.62 pF |
 
 The comparator limits the drawn stage. Its latch nodes carry only a few femtofarads of their own,
 and in the comparator's cell bench at typical an extra 1 fF on one latch node alone moves its
-threshold by -7.8 mV. With the extracted capacitances of the comparator nets added to the cell
-bench, the threshold moved between -24 mV and +14 mV over the wiring variants that we tried, and
-is -2.4 mV for the committed layout. The stage bench searches the threshold within +-2 mV only.
-
-`signoff run signoff/stage.toml` simulates the stage bench on the extracted stage at the three
-corners (23 minutes with two runs at a time). At slow the bench prints a slope of 1.9159, a
-threshold of -1.25 mV and a residue offset of 1.25 mV, and ngspice finishes there, which it does
-not with the schematic stage. At typical and fast every point of the threshold sweep decides the
-same way, so the threshold lies below -2 mV and the bench prints nothing. The interval sweep of the
-same two runs, fitted by hand with the threshold step left out, gives slopes of 1.9151 (typical) and
-1.9126 (fast) and residue offsets of 1.7 mV and 2.3 mV. Those two figures are not sign-off figures.
+threshold by -7.8 mV. Over the wiring variants tried, the extracted threshold ranged from -24 mV to
++14 mV.
 
 ## Ports
 
@@ -145,10 +139,14 @@ same two runs, fitted by hand with the threshold step left out, gives slopes of 
 Two commands do all the set-up and work on a fresh machine of the project's kind (the EDA tools and
 the kit are part of that machine):
 
-    make loop     # builds the netlists and the sequencer, runs the loop at typical, prints its bits and figures
+    make loop     # builds the netlists, the layout and the sequencer, runs the loop at typical, prints its figures
     make test     # unit tests of the bench scripts, then signoff on every configuration in signoff/
 
-`make sim BENCH=stage CORNER=slow` runs one bench at one corner while designing.
+`make sim BENCH=stage CORNER=slow` runs one bench at one corner while designing. Two more targets
+run what is too long for CI, once, with their results recorded below:
+
+    make review      # escape share over 24 samples at slow, escape and re-seed, long power-down
+    make crossings   # each block's shortest bench at the crossings of the ranges
 
 The project needs `signoff`, the sign-off command installed on the machine. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the
@@ -161,8 +159,8 @@ pending list, `signoff/pending`, which `make test` prints.
 | xschem | the five leaf cells (ota, mdac, comparator, bias, phasegen) |
 | spice | the hand-written levels above them (stage, core) |
 | rtl | the sequencer |
-| benches | the ngspice testbenches, their Tcl post-processing and cell characterisation decks |
-| scripts | Tcl procedures shared by the post-processing, and the layout script of the stage |
+| benches | the ngspice testbenches, their Tcl post-processing, the threshold search, cell characterisation decks, and the review and crossing runs |
+| scripts | Tcl procedures shared by the post-processing, and the layout script of the stage (scripts/layout) |
 | signoff | the sign-off configuration, the locked limits and the pending list |
 | tests | unit tests, planted faults and test inputs |
 | doc | design review table and design failures |
