@@ -293,3 +293,13 @@ agreed within 0.5 mV; the first one after the operating point still carried the 
 of the two copies. The comparisons now start at the second cycle, the first full swing between the
 ends of the interval, so the largest steps are still compared (0.42, 0.50 and 0.47 mV at typical,
 slow and fast from the same runs).
+
+Wake-up common mode read at the end of amplify
+----------------------------------------------
+
+On the extracted stage the wake-up bench at slow and fast counted every bit from the first valid edge
+on, yet read 32 and 33 us for the first valid bit. Its settling test compared stage A's output common
+mode at the end of each amplify phase with the last one, and there the common mode follows the residue
+by about 25 mV (0.458 to 0.508 V at slow), so only a chance match near the end passed the 10 mV test.
+The common mode is now read at the end of A's sample phase, with its outputs shorted, which is the
+CMFB's own settling: the same runs then give 17.15 us at both corners.

@@ -95,15 +95,17 @@ proc bits::rate {table first_edge period first periods avdd dvdd} {
     return [expr {$total / ($periods * $period) / 1e6}]
 }
 
-# Edge index from which every bit of edges .. last counts and the common mode of stage A at the end of
-# its amplify phase is within 10 mV of its value at the last edge, or -1.
+# Edge index from which every bit of edges .. last counts and the common mode of stage A is within
+# 10 mV of its value at the last edge, or -1. The common mode is read at the end of A's sample phase,
+# where its outputs are shorted: at the end of amplify it follows the residue by some 25 mV.
 proc bits::settled_edge {table first_edge period first last avdd dvdd} {
-    set final [bits::at $table cm_a [expr {$first_edge + $last * $period - 10e-9}]]
+    set shorted [expr {$period / 2.0 - 10e-9}]
+    set final [bits::at $table cm_a [expr {$first_edge + $last * $period + $shorted}]]
     set settled -1
     for {set k $last} {$k >= $first} {incr k -1} {
         set t [expr {$first_edge + $k * $period}]
         set pair [bits::pair $table $t $period $avdd $dvdd]
-        set cm [bits::at $table cm_a [expr {$t - 10e-9}]]
+        set cm [bits::at $table cm_a [expr {$t + $shorted}]]
         if {[lsearch [dict get $pair counted] 0] >= 0 || abs($cm - $final) > 0.010} { break }
         set settled $k
     }
