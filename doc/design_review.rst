@@ -22,7 +22,8 @@ or still fails, and the row stands in ``signoff/pending``.
      - serious
      - k = 25/13 = 1.923 (Cf 13, Cs1 6, Cs2 6 units), room 21.6 mV at slow, OTA loop gain above 150.
      - ``stage`` bench prints ``escape_share``, the escape margin as a share of the room, and the
-       comparator threshold. Its spread over the 24 mismatch samples at slow is pending.
+       comparator threshold. Its spread over the 24 mismatch samples at slow is a row of
+       ``make review``, not run yet (pending ``escape_share_slow``).
    * - R2
      - B's shorted outputs carried about 30 mV, so A's seeded residue could start beyond -Vr at slow.
      - serious
@@ -31,12 +32,15 @@ or still fails, and the row stands in ``signoff/pending``.
        (see ``doc/failures.rst``), which the sequencer's hold_b now avoids.
      - ``wakeup`` bench at every corner: a seed that leaves the interval gives no counted bits and
        the sequencer re-seeds, so the first valid bit comes late. The run at slow started from a
-       saturated loop is pending.
+       saturated loop is the escape bench of ``make review`` at slow, not run yet (pending).
    * - R3
      - An escaped loop gave 11 or 00 with valid high until en toggled.
      - serious
      - The sequencer re-seeds after 12 equal decisions in a row, with valid low through the discard.
-     - Logic in ``rtl/sequencer.sv``. Pending: a core run started beyond Vr that must give counted bits
+     - Logic in ``rtl/sequencer.sv``. The escape bench of ``make review`` kicks the running loop past
+       the fixed points and must see valid drop and counted bits again; on the schematic stage it
+       stopped in the simulator after the kick, and it is not run on the extracted stage yet. Pending:
+       a core run started beyond Vr that must give counted bits
        again within 20 us, and the sequencer bench case with the model forced to escape.
    * - R4
      - The power-down row failed on the plan's own numbers, with the bench's ibias reference on avdd.
@@ -45,7 +49,7 @@ or still fails, and the row stands in ``signoff/pending``.
        phase generator holds every switch gate open through logic gated by pd (its header stopped
        every transient, see ``doc/failures.rst``).
      - ``powerdown`` bench, dvdd 50 mV below avdd, counting the avdd pin and ibias: 139.8 nA at fast.
-       Its operating point fails at slow, which is pending.
+       10.9, 6.3 and 142.2 nA at typical, slow and fast on the extracted stage.
    * - R5
      - The other stage's output short closed while a comparator was still deciding.
      - serious
@@ -79,7 +83,8 @@ or still fails, and the row stands in ``signoff/pending``.
        was built and failed, because the output common mode sat at avdd until hold fell (see
        ``doc/failures.rst``).
      - ``wakeup`` bench, whose first valid bit also requires the output common mode within 10 mV of
-       its final value. The run after a long power-down at fast is pending.
+       its final value, read with the outputs shorted. The run after 1 ms of power-down at fast is
+       in ``make review``, not run yet (pending ``long_powerdown``).
    * - R10
      - The wake-up bench ended before the first valid bit.
      - minor
@@ -141,7 +146,8 @@ or still fails, and the row stands in ``signoff/pending``.
      - The stage bench runs 37 cycles instead of 48 with a 50 ns largest step; the long whole-circuit
        benches come first in the configuration; the two configurations run side by side. The phase
        generator is still simulated in full (232 of the 540 PSP devices).
-     - The measured CI time and each bench's CPU time are in the README.
+     - The measured CI time (65 minutes on a shared machine, with the stage extracted) and each
+       bench's time are in the README; the aim of 30 minutes is not met.
    * - C6
      - The five schematics were written by scripts and compared with their output in the tests.
      - style
@@ -177,4 +183,6 @@ or still fails, and the row stands in ``signoff/pending``.
      - minor
      - The ten-times-longer reference copy's CMFB leaked during its long sample phases at 85 C. Only
        its amplify phase is stretched now.
-     - ``settle`` bench: 0.0042 mV at typical, 0.046 mV at fast and 0.033 mV at slow in its own runs.
+     - ``settle`` bench: 0.0042, 0.033 and 0.046 mV at typical, slow and fast on the schematic stage;
+       0.42, 0.50 and 0.47 mV on the extracted stage, whose first cycle after the operating point is
+       no longer compared (``doc/failures.rst``).

@@ -29,50 +29,69 @@ It re-seeds after 12 equal decisions in a row, which only an escaped loop gives.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf cells with junction areas, hand-written
-stage and core with estimated wire loads), run by `signoff sim signoff/fraying_map.toml BENCH` on
-2026-12-22 with the committed sources. No figure in this table comes from the drawn stage or from
-a model.
+Both stage positions of every bench run the extracted layout of the drawn stage (Magic, capacitance
+only); the bias cell, the phase generator and the sequencer's kit buffers run from their schematics.
+The figures below come from one whole `.ci/run` on a clean clone of the committed sources, made on
+2026-12-23, unless a note says otherwise. No figure comes from a model.
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
-| stage slope | 1.90 to 1.98 | 1.9147 | not measured (1) | 1.9127 |
-| swing margin, mV | at least 100 | 277.1 | not measured (1) | -71.1 (unmet) |
-| settle error, mV | at most 2 | 0.028 | not measured (1) | 1.40 |
-| DM phase margin, deg | at least 60 | 78.9 | 87.7 | 72.8 |
-| CM phase margin, deg | at least 45 | 60.6 | 66.7 | 55.3 |
-| divergence, cycles | at most 16 | 10 | not measured (2) | 12 |
-| power-down current, nA | at most 200 | 10.9 | not measured (2) | 139.8 |
-| loop bit rate, Mbit/s | at least 2.0 | 2.0000 | | |
-| loop supply current, uA | at most 30 | 26.81 | | |
-| wake-up first valid bit, us | at most 20 | 17.15 | not measured (1) | not measured (1) |
-| wake-up bit rate, Mbit/s | at least 2.0 | 2.0 | not measured (1) | not measured (1) |
+| stage slope | 1.90 to 1.98 | 1.9173 | 1.9180 | 1.9145 |
+| stage slope, 24 samples at typical | 1.90 to 1.98 | 1.9163 to 1.9188 in 20 samples (1) | | |
+| swing margin, mV | at least 100 | 204.0 | 28.2 (unmet) | 340.6 |
+| swing margin, 24 samples at typical, mV | at least 100 | 189.5 to 283.9 in 20 samples (1) | | |
+| settle error, mV | at most 2 | 0.42 (2) | 0.50 (2) | 0.47 (2) |
+| divergence, cycles | at most 16 | 5 | 5 | 5 |
+| DM phase margin, deg | at least 60 | 78.9 | 87.0 | 73.6 |
+| CM phase margin, deg | at least 45 | 57.4 | 58.7 | 56.7 |
+| wake-up bit rate, Mbit/s | at least 2.0 | not measured (1) | 2.0 | 2.0 |
+| wake-up first valid bit, us | at most 20 | not measured (1) | 17.15 (3) | 17.15 (3) |
+| stage B held in the seed cycle, mV | at most 50 | not measured (1) | 0.00 | 0.00 |
+| loop bit rate, Mbit/s | at least 2.0 | 2.0000 (4) | | |
+| loop supply current, uA | at most 30 | 27.96 (4) | | |
+| power-down current, nA | at most 200 | 10.9 | 6.3 | 142.2 |
 
-(1) ngspice stopped with "timestep too small": the stage bench at slow, the wake-up bench at slow
-(13.3 us) and at fast (4.8 us), the settle bench at slow (10.3 us). (2) The operating point at slow failed.
-Both come from a Newton attempt at a phase edge that overflows to NaN, not from the ibias chain that
-the reports name (Design failures, doc/failures.rst).
+(1) ngspice stopped with "timestep too small": mismatch samples 4, 6, 11 and 22 of the stage bench,
+and the wake-up bench at typical at 23.26 us. (2) The run compared the first cycle after the
+operating point too, which still carries the CMFB start-up, and read 8.9955 mV at fast; the figures
+are its other cycles from the same runs, which the committed bench compares. (3) The run read 32.15
+and 33.15 us because it took the output common mode at the end of amplify, where it follows the
+residue by about 25 mV; the figures are the committed post-processing, reading it with the outputs
+shorted, on the same runs' data. Both are in doc/failures.rst. (4) `signoff sim` of the committed loop
+deck, which no longer sets cshunt; in the whole run the deck with cshunt stopped at 23.26 us.
+
+The stops are a Newton attempt 3 to 15 ns after a clock edge in the phase generator that overflows
+the PSP103 model to NaN, which ngspice then carries into every retry (doc/failures.rst). They move
+with any change of rounding, so the same bench may run at one corner and stop at another.
+
+The divergence bench seeds both loops alike and sets the second loop's seeded residue 1 mV higher;
+their residues lie 10 mV apart in cycle 3 and their bits differ in cycle 5 at every corner. Over the
+20 mismatch samples that finished, the residue offset lies between -2.0 and +8.3 mV, the comparator
+threshold between -5.75 and +1.75 mV, and the escape share at typical is at most 0.35. The
+extracted stage alone (signoff/stage.toml, the same stage bench) gives the same slopes.
 
 In the loop bench at typical the core wakes up, is seeded and runs the map for 128 cycles after the
-first valid pair: all 256 bits count (2.0000 Mbit/s) and avdd with ibias draws 26.81 uA. `make loop`
-prints those bits. In the wake-up bench at typical the whole circuit with its sequencer wakes up, seeds and runs the
-map through both enables with every bit counted. Before cshunt was added to the loop and wake-up
-benches, the wake-up bench gave the same figures at fast and stopped at typical.
+first valid pair: all 256 bits count and avdd with ibias draws 27.96 uA. `make loop` prints those bits.
 
-The stage bench at typical also gives a comparator threshold of 0.0 mV with a 1.0 mV band in which the
-decision depends on the previous cycle, a residue offset of 0.001 mV and an escape share of 0.0001 of
-the room. Under mismatch (24 fixed-seed samples at typical, whole CI rehearsal on a clean clone), 7 of
-the 14 samples that finished gave figures (slope 1.9127 to 1.9164, swing margin 272 to 292 mV, escape
-share at most 0.136) and 7 stopped with "timestep too small". The phase generator's own bench at
-typical gives a non-overlap of 8.6 ns, an early-phase lead of 3.3 ns, an output-short delay of 58 ns,
-1.21 uA from avdd and 9.9 nA in power-down.
+CI took 65 minutes on 8 cores in that run, with other work sharing the machine for its first half,
+against an aim of 30. The stage bench ran 8 minutes a run on a free core and 22 minutes while the
+machine was loaded, settle 12, divergence 6.5, wake-up 12, power-down 1.3 and stability under
+2 seconds, each on one thread. The stage bench runs 27 times and 3 more for the Cf fault.
 
-Bench CPU times on one thread at typical: stage 7 min, settle 8 min, stability 2 s, divergence
-7 min, powerdown 2 min, wakeup about 15 min. The loop bench runs 149 us in 15.5 minutes with reltol 1e-3 and
-cshunt 0.1 fF; it had not finished in 30 minutes with reltol 1e-4.
+### Review and crossing runs
 
-The rows of the model, the sequencer's bench and flow and the measurement are not built yet.
-Everything open stands in `signoff/pending` with its reason.
+`make crossings` ran the phase generator's bench and the stability bench at fast, 85 C, 1.08 V, at
+slow and fast, 85 C and -40 C, and with the passives against the transistors (ss with bcs, ff with
+wcs). Stability holds everywhere (DM at least 73.7 deg, CM at least 50.1 deg). The phase generator's
+non-overlap spans 4.6 ns (fast, -40 C, 1.32 V) to 16.1 ns (slow, 85 C, 1.08 V) against the plan's 5 to
+15 ns, its early phases lead by 2.1 to 5.8 ns, and the race-free hold_b window is 502 to 505 ns.
+The stage, settle and power-down crossings are not run yet.
+
+`make review` holds the escape share over 24 mismatch samples at slow, runs the escape bench (the
+running loop kicked past the fixed points must drop valid, re-seed and count bits again) at typical
+and slow, and the wake-up after 1 ms of power-down at fast. None of these has been run on the
+extracted stage yet. On the schematic stage the escape bench at typical stopped in the simulator at
+34.3 us, after the kick.
 
 ## Drawn stage
 
