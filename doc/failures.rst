@@ -202,6 +202,12 @@ Two findings from these runs hold for any later attempt:
   t = 0 (clk low), their state in the operating point is not defined by the circuit, which is the
   first suspect for this.
 
+With the extracted stage in every bench the stops moved again. The loop and the wake-up bench at
+typical, which had run with cshunt on the schematic stage, both stopped at 23.26 us; the loop without
+cshunt (and with twice the cshunt) runs to its end, with a 5 ns largest step it stopped at 60.8 us and
+with trapezoidal integration at 7.3 us. The loop deck now sets no cshunt. Such settings only pick a
+rounding that gets through, and the cause stays open.
+
 Divergence bench lost its starting difference
 ---------------------------------------------
 
