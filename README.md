@@ -74,9 +74,10 @@ In the loop bench at typical the core wakes up, is seeded and runs the map for 1
 first valid pair: all 256 bits count and avdd with ibias draws 27.96 uA. `make loop` prints those bits.
 
 CI took 65 minutes on 8 cores in that run, with other work sharing the machine for its first half,
-against an aim of 30. The stage bench ran 8 minutes a run on a free core and 22 minutes while the
-machine was loaded, settle 12, divergence 6.5, wake-up 12, power-down 1.3 and stability under
-2 seconds, each on one thread. The stage bench runs 27 times and 3 more for the Cf fault.
+against an aim of 30. Each bench runs on one thread: the stage bench took 8 to 22 minutes a run
+depending on the load, settle 12, divergence 6.5, wake-up 12, the loop 25, power-down 1.3 and
+stability under 2 seconds. The stage bench runs 27 times and 3 more for the Cf fault.
+`signoff run signoff/stage.toml` alone, on a clean clone, took 9 minutes and ended SIGNOFF PASS.
 
 ### Review and crossing runs
 
