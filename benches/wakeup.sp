@@ -23,10 +23,11 @@ ren en_src en 1k
 xhost avdd dvdd 0 vbench clk_in en rst_n clk ibias_host pd hold hold_b seed dec_a dec_b valid b1 b0 host
 xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core
 
-* Decisions and bit counts only: a looser relative tolerance halves the run time. 0.1 fF from every
-* node to ground, far below any wire load, only moves the Newton overflow at a phase edge that stops
-* these runs at typical without it. It does not remove the cause.
-.options reltol=1e-3 cshunt=1e-16
+* Decisions and bit counts only: a looser relative tolerance halves the run time. With the extracted
+* stage, 0.1 fF from every node to ground (cshunt) stopped this run at typical at 23.3 us in the Newton
+* overflow of the design failure notes, and without it every corner reaches its end; neither removes
+* that cause.
+.options reltol=1e-3
 
 .control
 save v(xcore.outp_a) v(xcore.outn_a) v(xcore.outp_b) v(xcore.outn_b) v(dec_a) v(dec_b)
