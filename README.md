@@ -44,21 +44,23 @@ The figures below come from one whole `.ci/run` on a clean clone of the committe
 | divergence, cycles | at most 16 | 5 | 5 | 5 |
 | DM phase margin, deg | at least 60 | 78.9 | 87.0 | 73.6 |
 | CM phase margin, deg | at least 45 | 57.4 | 58.7 | 56.7 |
-| wake-up bit rate, Mbit/s | at least 2.0 | not measured (1) | 2.0 | 2.0 |
-| wake-up first valid bit, us | at most 20 | not measured (1) | 17.15 (3) | 17.15 (3) |
-| stage B held in the seed cycle, mV | at most 50 | not measured (1) | 0.00 | 0.00 |
+| wake-up bit rate, Mbit/s | at least 2.0 | 2.0 (5) | 2.0 (5) | 2.0 (5) |
+| wake-up first valid bit, us | at most 20 | 20.15 (5, unmet) | 17.15 (5) | 20.15 (5, unmet) |
+| stage B held in the seed cycle, mV | at most 50 | 0.00 (5) | 0.00 (5) | 0.00 (5) |
 | loop bit rate, Mbit/s | at least 2.0 | 2.0000 (4) | | |
 | loop supply current, uA | at most 30 | 27.96 (4) | | |
 | power-down current, nA | at most 200 | 10.9 | 6.3 | 142.2 |
 
-(1) ngspice stopped with "timestep too small": mismatch samples 4, 6, 11 and 22 of the stage bench,
-and the wake-up bench at typical at 23.26 us. (2) The run compared the first cycle after the
+(1) ngspice stopped with "timestep too small" in mismatch samples 4, 6, 11 and 22 of the stage bench. (2) The run compared the first cycle after the
 operating point too, which still carries the CMFB start-up, and read 8.9955 mV at fast; the figures
 are its other cycles from the same runs, which the committed bench compares. (3) The run read 32.15
 and 33.15 us because it took the output common mode at the end of amplify, where it follows the
-residue by about 25 mV; the figures are the committed post-processing, reading it with the outputs
-shorted, on the same runs' data. Both are in doc/failures.rst. (4) `signoff sim` of the committed loop
-deck, which no longer sets cshunt; in the whole run the deck with cshunt stopped at 23.26 us.
+residue by about 25 mV; reading it with the outputs shorted, as the committed post-processing does,
+the same runs give 17.15 us at slow and fast. Both are in doc/failures.rst. (4) `signoff sim` of the committed loop
+deck, which no longer sets cshunt; in the whole run the deck with cshunt stopped at 23.26 us. (5) `signoff
+sim` of the committed wake-up deck, which no longer sets cshunt either; in the whole run the deck with
+cshunt stopped at typical at 23.26 us. At typical and fast every bit counts from 17.15 us on, but the
+output common mode comes within 10 mV of its final value only three cycles later.
 
 The stops are a Newton attempt 3 to 15 ns after a clock edge in the phase generator that overflows
 the PSP103 model to NaN, which ngspice then carries into every retry (doc/failures.rst). They move
