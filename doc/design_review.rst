@@ -83,7 +83,9 @@ or still fails, and the row stands in ``signoff/pending``.
        was built and failed, because the output common mode sat at avdd until hold fell (see
        ``doc/failures.rst``).
      - ``wakeup`` bench, whose first valid bit also requires the output common mode within 10 mV of
-       its final value, read with the outputs shorted. The run after 1 ms of power-down at fast is
+       its final value, read with the outputs shorted: 17.15 us at slow, 20.15 us at typical and fast
+       on the extracted stage, where the common mode settles three cycles after the first counted bit
+       (pending ``wakeup``). The run after 1 ms of power-down at fast is
        in ``make review``, not run yet (pending ``long_powerdown``).
    * - R10
      - The wake-up bench ended before the first valid bit.
