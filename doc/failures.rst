@@ -309,3 +309,47 @@ mode at the end of each amplify phase with the last one, and there the common mo
 by about 25 mV (0.458 to 0.508 V at slow), so only a chance match near the end passed the 10 mV test.
 The common mode is now read at the end of A's sample phase, with its outputs shorted, which is the
 CMFB's own settling: the same runs then give 17.15 us at both corners.
+
+Wake-up common mode compared with one noisy reading
+---------------------------------------------------
+
+At typical and fast the wake-up bench counted every bit from 17.15 us on, but read 20.15 us for the
+first valid bit. With its outputs shorted, stage A's common mode still moves with the bit pattern,
+over 0.530 to 0.541 V at typical and 0.580 to 0.594 V at fast once running, and the settling test took
+the reading at the last edge as the settled value, so a reading at the other end of that spread
+failed the 10 mV test (edge 21 at typical, 0.541 V against 0.530 V). A mean over the last eight
+edges still failed the second enable at fast by 0.5 mV. The common mode must now lie within 10 mV of
+the band spanned by its last eight readings, and the same runs give 17.15 us at every corner. The
+10 mV tolerance is unchanged, and the pattern-dependent spread itself is not reduced.
+
+CI time: the stage bench needs reltol 1e-4
+------------------------------------------
+
+Thirty stage-bench runs take about half of the CI's CPU time, so the cheaper integration settings were
+tried on the stage bench at typical with the extracted stage (one process each on an idle machine):
+
+=======================  ==========  =========  ==============
+settings                 wall time   slope      swing (mV)
+=======================  ==========  =========  ==============
+gear, reltol 3e-5        10.8 min    1.91724    838.7
+gear, reltol 1e-4        6.8 min     1.91732    835.0
+gear, reltol 3e-4        5.4 min     1.91749    808.3
+trapezoidal, 1e-4        5.2 min     1.91721    703.3
+gear, reltol 1e-3        3.5 min     1.91769    725.5
+=======================  ==========  =========  ==============
+
+The slope hardly moves, but the swing is the level where the residue leaves its line by 2 mV, and
+charge lost on the floating summing nodes at a looser tolerance reads as that error: only reltol 1e-4
+stays within 4 mV of the 3e-5 run, so the stage bench keeps it. The phase generator alone, run for
+the same 37 cycles without the stages, takes 2.1 minutes and 14,500 accepted time points, a third of
+the bench's CPU time and two thirds of its time points. A phase generator with fewer slow internal
+edges, or fewer interval points in the stage bench, is what remains to shorten CI.
+
+Escape bench kick absorbed by slewing
+-------------------------------------
+
+On the extracted stage at typical the escape bench never dropped valid: its 1.2 V kick came at 26.5 us,
+halfway through B's amplify phase, and B's outputs, slewing at about 4 V/us, had only reached -0.585 V
+of their new residue when A sampled them, just inside Vr, so the loop ran on. At slow the same kick
+left B past Vr and the loop re-seeded. The kick now comes 50 ns into the phase (26.3 us), so the whole
+step completes before A samples.

@@ -96,17 +96,26 @@ proc bits::rate {table first_edge period first periods avdd dvdd} {
 }
 
 # Edge index from which every bit of edges .. last counts and the common mode of stage A is within
-# 10 mV of its value at the last edge, or -1. The common mode is read at the end of A's sample phase,
-# where its outputs are shorted: at the end of amplify it follows the residue by some 25 mV.
+# 10 mV of its running band, or -1. The common mode is read at the end of A's sample phase, where its
+# outputs are shorted: at the end of amplify it follows the residue by some 25 mV. Even shorted it
+# moves by up to 14 mV from cycle to cycle with the bit pattern, so the band is the lowest to the
+# highest reading over the last eight edges rather than the reading at the last one.
 proc bits::settled_edge {table first_edge period first last avdd dvdd} {
     set shorted [expr {$period / 2.0 - 10e-9}]
-    set final [bits::at $table cm_a [expr {$first_edge + $last * $period + $shorted}]]
+    set tail 8
+    if {$last - $tail + 1 < $first} { error "fewer than $tail edges after the first valid one" }
+    set readings {}
+    for {set k [expr {$last - $tail + 1}]} {$k <= $last} {incr k} {
+        lappend readings [bits::at $table cm_a [expr {$first_edge + $k * $period + $shorted}]]
+    }
+    set low [tcl::mathfunc::min {*}$readings]
+    set high [tcl::mathfunc::max {*}$readings]
     set settled -1
     for {set k $last} {$k >= $first} {incr k -1} {
         set t [expr {$first_edge + $k * $period}]
         set pair [bits::pair $table $t $period $avdd $dvdd]
         set cm [bits::at $table cm_a [expr {$t + $shorted}]]
-        if {[lsearch [dict get $pair counted] 0] >= 0 || abs($cm - $final) > 0.010} { break }
+        if {[lsearch [dict get $pair counted] 0] >= 0 || $cm < $low - 0.010 || $cm > $high + 0.010} { break }
         set settled $k
     }
     return $settled

@@ -78,6 +78,50 @@ test rate-full {two counted bits each period give 2 Mbit/s} -body {
     bits::rate $table 0.25e-6 1e-6 1 2 1.2 1.2
 } -result 2.0
 
+# SETTLING
+# A 20 us table at 5 ns with every bit counted; cm_a is given at each edge's shorted read-out time and
+# held between them.
+proc cm_table {name levels} {
+    set rows {}
+    for {set i 0} {$i <= 4000} {incr i} {
+        set t [expr {$i * 5e-9}]
+        set edge [expr {min(int(floor(($t - 0.25e-6) / 1e-6)), [llength $levels] - 1)}]
+        set cm [lindex $levels [expr {max($edge, 0)}]]
+        lappend rows "$t -0.2 0.3 $cm 1.2 0.0 1.2 1.2 0.0 0"
+    }
+    bits::read_table [write_table $name "time res_a res_b cm_a v(dec_a) v(dec_b) v(valid) v(b0) v(b1) q_avdd" $rows]
+}
+
+test settled-ripple {a 5 mV ripple about the settled level does not hold the first edge back} -body {
+    set table [cm_table ripple.data {0.50 0.53 0.54 0.535 0.54 0.53 0.535 0.545 0.53 0.54 0.535 0.54 0.53 0.545 0.53 0.535 0.54 0.53 0.545}]
+    bits::settled_edge $table 0.25e-6 1e-6 2 18 1.2 1.2
+} -result 2
+
+test settled-ripple-reversed {the same ripple in the other order gives the same edge} -body {
+    set table [cm_table ripple2.data {0.50 0.53 0.545 0.53 0.54 0.535 0.53 0.545 0.53 0.54 0.535 0.54 0.53 0.545 0.535 0.53 0.54 0.535 0.54}]
+    bits::settled_edge $table 0.25e-6 1e-6 2 18 1.2 1.2
+} -result 2
+
+test settled-approach {a level 11 mV low at edge 4 and 9 mV low at edge 5 settles at 5} -body {
+    set table [cm_table approach.data {0.40 0.45 0.50 0.52 0.529 0.531 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54}]
+    bits::settled_edge $table 0.25e-6 1e-6 2 18 1.2 1.2
+} -result 5
+
+test settled-from-above {an approach from above settles at the same edge} -body {
+    set table [cm_table above.data {0.70 0.65 0.60 0.56 0.551 0.549 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54}]
+    bits::settled_edge $table 0.25e-6 1e-6 2 18 1.2 1.2
+} -result 5
+
+test settled-band-top {a reading 11 mV above the top of a 10 mV band holds the edge back} -body {
+    set table [cm_table bandtop.data {0.50 0.52 0.53 0.545 0.551 0.549 0.53 0.54 0.53 0.54 0.53 0.54 0.53 0.54 0.53 0.54 0.53 0.54 0.53}]
+    bits::settled_edge $table 0.25e-6 1e-6 2 18 1.2 1.2
+} -result 5
+
+test settled-short {fewer than eight edges after the first fails} -body {
+    set table [cm_table short.data {0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54 0.54}]
+    bits::settled_edge $table 0.25e-6 1e-6 5 9 1.2 1.2
+} -returnCodes error -match glob -result {fewer than 8 edges*}
+
 # STAGE
 set k 1.923
 set xs {}

@@ -23,13 +23,16 @@ xhost avdd dvdd 0 vbench clk_in en rst_n clk ibias_host pd hold hold_b seed dec_
 xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core
 
 * KICK
-* 80 fC into one summing node of stage B and out of the other, 1 ns at 26.5 us while B amplifies:
-* the residue moves by 2 Q / Cf = 1.2 V, past +Vr from anywhere in the interval, as a supply dip or a
-* stopped clock would leave it.
-ikickp 0 xcore.xsb.sump pulse(0 80u 26.5u 0.1n 0.1n 1n 1)
-ikickn xcore.xsb.sumn 0 pulse(0 80u 26.5u 0.1n 0.1n 1n 1)
+* 80 fC into one summing node of stage B and out of the other, 1 ns at 26.3 us, 50 ns into B's amplify
+* phase: the residue moves by 2 Q / Cf = 1.2 V, past Vr from anywhere in the interval, as a supply dip
+* or a stopped clock would leave it. The kick comes early in the phase because the outputs slew at
+* about 4 V/us, and a kick at 26.5 us left B still slewing, just inside Vr, at the end of the phase.
+ikickp 0 xcore.xsb.sump pulse(0 80u 26.3u 0.1n 0.1n 1n 1)
+ikickn xcore.xsb.sumn 0 pulse(0 80u 26.3u 0.1n 0.1n 1n 1)
 
-.options reltol=1e-3 cshunt=1e-16
+* Decisions and bit counts only, as in the wake-up bench: reltol 1e-3 and no cshunt, which stopped
+* the extracted stage at 23.3 us.
+.options reltol=1e-3
 
 .control
 save v(xcore.outp_a) v(xcore.outn_a) v(xcore.outp_b) v(xcore.outn_b) v(dec_a) v(dec_b)

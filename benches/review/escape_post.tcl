@@ -6,7 +6,7 @@ set avdd $env(SIGNOFF_VDD)
 set dvdd [expr {[info exists env(SIGNOFF_DVDD)] ? $env(SIGNOFF_DVDD) : $avdd}]
 set first_edge 0.25e-6
 set period 1e-6
-set kick 26.5e-6
+set kick 26.3e-6
 set kick_edge 26
 set last_edge 50
 set table [bits::read_table [file join $folder escape.data]]

@@ -25,7 +25,9 @@ ren en_src en 1k
 xhost avdd dvdd 0 vbench clk_in en rst_n clk ibias_host pd hold hold_b seed dec_a dec_b valid b1 b0 host
 xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core
 
-.options reltol=1e-3 cshunt=1e-16
+* Decisions and bit counts only, as in the wake-up bench: reltol 1e-3 and no cshunt, which stopped
+* the extracted stage at 23.3 us.
+.options reltol=1e-3
 
 .control
 save v(xcore.outp_a) v(xcore.outn_a) v(xcore.outp_b) v(xcore.outn_b) v(dec_a) v(dec_b)
