@@ -23,7 +23,8 @@ or still fails, and the row stands in ``signoff/pending``.
      - k = 25/13 = 1.923 (Cf 13, Cs1 6, Cs2 6 units), room 21.6 mV at slow, OTA loop gain above 150.
      - ``stage`` bench prints ``escape_share``, the escape margin as a share of the room, and the
        comparator threshold. Its spread over the 24 mismatch samples at slow is a row of
-       ``make review`` (pending ``escape_share_slow``, see the README for the run).
+       ``make review``: on the extracted stage 20 samples give 0.005 to 0.384 and 4 stop in the
+       simulator, so the three-sigma figure is not made (pending ``escape_share_slow``).
    * - R2
      - B's shorted outputs carried about 30 mV, so A's seeded residue could start beyond -Vr at slow.
      - serious

@@ -83,18 +83,34 @@ stability under 2 seconds. The stage bench runs 27 times and 3 more for the Cf f
 
 ### Review and crossing runs
 
-`make crossings` ran the phase generator's bench and the stability bench at fast, 85 C, 1.08 V, at
-slow and fast, 85 C and -40 C, and with the passives against the transistors (ss with bcs, ff with
-wcs). Stability holds everywhere (DM at least 73.7 deg, CM at least 50.1 deg). The phase generator's
-non-overlap spans 4.6 ns (fast, -40 C, 1.32 V) to 16.1 ns (slow, 85 C, 1.08 V) against the plan's 5 to
-15 ns, its early phases lead by 2.1 to 5.8 ns, and the race-free hold_b window is 502 to 505 ns.
-The stage, settle and power-down crossings are not run yet.
+These runs are outside CI and were made with `signoff sim` on the extracted stage, from the
+sources of this commit.
 
-`make review` holds the escape share over 24 mismatch samples at slow, runs the escape bench (the
-running loop kicked past the fixed points must drop valid, re-seed and count bits again) at typical
-and slow, and the wake-up after 1 ms of power-down at fast. None of these has been run on the
-extracted stage yet. On the schematic stage the escape bench at typical stopped in the simulator at
-34.3 us, after the kick.
+`make review`:
+
+| run | corner | result |
+|---|---|---|
+| escape share, 24 mismatch samples | slow | 0.005 to 0.384 in 20 samples; samples 2, 10, 13 and 20 stop in the simulator, so the row (three sigma at most 0.5) gives no figure |
+| escape bench (kick past Vr at 26.3 us) | typical | valid drops at edge 32, bits count again 15.95 us after the kick, 2.0 Mbit/s |
+| escape bench | slow | valid drops at edge 32, bits count again 15.95 us after the kick, 2.0 Mbit/s |
+| wake-up after 1 ms of power-down | fast | first valid bit 17.15 us, 2.0 Mbit/s |
+
+`make crossings` (fast and hot at 1.08 V is `fast_hot_low`; ss transistors with bcs passives is
+`ss_bcs`, ff with wcs `ff_wcs`; `slow_hot` and `fast_cold` are the slow and fast transistor corners at
+the other temperature end):
+
+| bench | fast_hot_low | ss_bcs | ff_wcs | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| stage slope | 1.9133 | 1.9176 | 1.9152 | 1.9146 | 1.9184 |
+| stage swing margin, mV | 235.6 | 76.4 (unmet) | 334.7 | 71.5 (unmet) | 314.7 |
+| power-down current, nA | 128.0 | 6.3 | 142.9 | 10.5 | 16.0 |
+| DM / CM phase margin, deg | at least 73.7 / 50.1 over all five | | | | |
+| phase non-overlap, ns | 4.6 to 16.1 over all five (plan: 5 to 15) | | | | |
+
+Stability holds at every crossing. The swing margin misses wherever the transistors are slow, as it
+does at the slow corner, and the phase generator's non-overlap leaves the plan's range at fast and
+cold (4.6 ns) and at slow and hot (16.1 ns); its early phases lead by 2.1 to 5.8 ns and the race-free
+hold_b window is 502 to 505 ns. The settle bench has not been run at the crossings.
 
 ## Drawn stage
 
