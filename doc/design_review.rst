@@ -150,8 +150,11 @@ or still fails, and the row stands in ``signoff/pending``.
      - The stage bench runs 37 cycles instead of 48 with a 50 ns largest step; the long whole-circuit
        benches come first in the configuration; the two configurations run side by side. The phase
        generator is still simulated in full (232 of the 540 PSP devices).
-     - The measured CI time (65 minutes on a shared machine, with the stage extracted) and each
-       bench's time are in the README; the aim of 30 minutes is not met.
+     - The measured CI time (60 minutes on 8 cores, 324 CPU minutes, with the stage extracted) and
+       each bench's time are in the README; the aim of 30 minutes is not met (pending ``ci_time``).
+       Looser tolerances and trapezoidal integration halve the stage bench but move its swing figure
+       by 27 to 132 mV, and the phase generator alone takes a third of its CPU time
+       (``doc/failures.rst``).
    * - C6
      - The five schematics were written by scripts and compared with their output in the tests.
      - style
