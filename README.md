@@ -102,13 +102,15 @@ the other temperature end):
 | stage slope | 1.9133 | 1.9176 | 1.9152 | 1.9146 | 1.9184 |
 | stage swing margin, mV | 235.6 | 76.4 (unmet) | 334.7 | 71.5 (unmet) | 314.7 |
 | power-down current, nA | 128.0 | 6.3 | 142.9 | 10.5 | 16.0 |
+| settle error, mV | 0.45 | 0.59 | 0.25 | 1.45 | 0.20 |
 | DM / CM phase margin, deg | at least 73.7 / 50.1 over all five | | | | |
 | phase non-overlap, ns | 4.6 to 16.1 over all five (plan: 5 to 15) | | | | |
 
 Stability holds at every crossing. The swing margin misses wherever the transistors are slow, as it
 does at the slow corner, and the phase generator's non-overlap leaves the plan's range at fast and
 cold (4.6 ns) and at slow and hot (16.1 ns); its early phases lead by 2.1 to 5.8 ns and the race-free
-hold_b window is 502 to 505 ns. The settle bench has not been run at the crossings.
+hold_b window is 502 to 505 ns. Settling stays within the 2 mV limit everywhere, with its least
+margin at slow and hot (1.45 mV).
 
 ## Drawn stage
 
