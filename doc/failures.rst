@@ -353,3 +353,18 @@ halfway through B's amplify phase, and B's outputs, slewing at about 4 V/us, had
 of their new residue when A sampled them, just inside Vr, so the loop ran on. At slow the same kick
 left B past Vr and the loop re-seeded. The kick now comes 50 ns into the phase (26.3 us), so the whole
 step completes before A samples.
+
+Swing at slow: the reach depends on the cycle before
+----------------------------------------------------
+
+The swing margin at slow is 28.2 mV. To see where the outputs really leave their line, the stage
+bench at slow was run once by hand with its eight extended points replaced by finer ones, four on
+the negative branch (-1.115 to -1.184 Vr) and then four on the positive one (1.219 to 1.288 Vr). The
+negative branch stayed within 0.8 mV of its line up to -717 mV, beyond the -636 mV where the committed
+sweep's interpolation ends. On the positive branch the first point, 752 mV, which follows a step of
+1.47 V from the last negative point, was 4.8 mV off, while the next ones, at 780 and 802 mV after
+steps of under 30 mV, were 1.2 and 2.4 mV off. So the error at the end of amplify carries a few
+millivolts of the previous cycle after a large step, and the committed sweep, which alternates the
+sign of its extended points, measures that memory together with the output headroom. What holds the
+previous cycle (the Miller capacitors, the CMFB or the neighbour's outputs) is not found yet. This run
+changed no committed file; its swing printed 574 mV, so a finer sweep alone does not meet the row.
