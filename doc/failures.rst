@@ -366,5 +366,5 @@ sweep's interpolation ends. On the positive branch the first point, 752 mV, whic
 steps of under 30 mV, were 1.2 and 2.4 mV off. So the error at the end of amplify carries a few
 millivolts of the previous cycle after a large step, and the committed sweep, which alternates the
 sign of its extended points, measures that memory together with the output headroom. What holds the
-previous cycle (the Miller capacitors, the CMFB or the neighbour's outputs) is not found yet. This run
+previous cycle (the input sampling, the Miller capacitors or the CMFB) is not found yet. This run
 changed no committed file; its swing printed 574 mV, so a finer sweep alone does not meet the row.
