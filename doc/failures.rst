@@ -319,7 +319,7 @@ over 0.530 to 0.541 V at typical and 0.580 to 0.594 V at fast once running, and 
 the reading at the last edge as the settled value, so a reading at the other end of that spread
 failed the 10 mV test (edge 21 at typical, 0.541 V against 0.530 V). A mean over the last eight
 edges still failed the second enable at fast by 0.5 mV. The common mode must now lie within 10 mV of
-the band spanned by its last eight readings, and the same runs give 17.15 us at every corner. The
+the band spanned by its last eight readings, and the same runs (``signoff sim`` of the wake-up bench, extracted stage) give 17.15 us at every corner, as did the whole CI run. The
 10 mV tolerance is unchanged, and the pattern-dependent spread itself is not reduced.
 
 CI time: the stage bench needs reltol 1e-4
@@ -358,7 +358,7 @@ Swing at slow: the reach depends on the cycle before
 ----------------------------------------------------
 
 The swing margin at slow is 28.2 mV. To see where the outputs really leave their line, the stage
-bench at slow was run once by hand with its eight extended points replaced by finer ones, four on
+bench at slow (extracted stage) was run once by hand in ngspice with its eight extended points replaced by finer ones, four on
 the negative branch (-1.115 to -1.184 Vr) and then four on the positive one (1.219 to 1.288 Vr). The
 negative branch stayed within 0.8 mV of its line up to -717 mV, beyond the -636 mV where the committed
 sweep's interpolation ends. On the positive branch the first point, 752 mV, which follows a step of

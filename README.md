@@ -31,7 +31,7 @@ It re-seeds after 12 equal decisions in a row, which only an escaped loop gives.
 
 Both stage positions of every bench run the extracted layout of the drawn stage (Magic, capacitance
 only); the bias cell, the phase generator and the sequencer's kit buffers run from their schematics.
-The figures below come from one whole `.ci/run` on a clean clone of the committed sources, made on
+The figures below come from one whole `.ci/run` on a clean clone of commit 7935f26, made on
 2026-12-23, unless a note says otherwise. No figure comes from a model.
 
 | row | limit | typical | slow | fast |
@@ -70,7 +70,7 @@ extracted stage alone (signoff/stage.toml, the same stage bench) gives the same 
 In the loop bench at typical the core wakes up, is seeded and runs the map for 128 cycles after the
 first valid pair: all 256 bits count and avdd with ibias draws 27.96 uA. `make loop` prints those bits.
 
-CI took 60 minutes on 8 cores in that run (324 CPU minutes), against the specification's aim of 30;
+CI took 60 minutes (59.7) on 8 cores in that run, of commit 7935f26 (324 CPU minutes), against the specification's aim of 30;
 the review runs shared the machine for its first 10 minutes. Each bench runs on one thread: the stage
 bench took 7 to 10 minutes a run, settle 10, divergence 5, wake-up 9 to 10, the loop 22, power-down
 about 1 and stability under 1 minute. The stage bench runs 27 times and 3 more for the Cf fault, and the
