@@ -354,17 +354,36 @@ of their new residue when A sampled them, just inside Vr, so the loop ran on. At
 left B past Vr and the loop re-seeded. The kick now comes 50 ns into the phase (26.3 us), so the whole
 step completes before A samples.
 
-Swing at slow: the reach depends on the cycle before
-----------------------------------------------------
+Swing at slow: the output stage could not follow the first stage
+-----------------------------------------------------------------
 
-The swing margin at slow is 28.2 mV. To see where the outputs really leave their line, the stage
-bench at slow (extracted stage) was run once by hand in ngspice with its eight extended points replaced by finer ones, four on
-the negative branch (-1.115 to -1.184 Vr) and then four on the positive one (1.219 to 1.288 Vr). The
-negative branch stayed within 0.8 mV of its line up to -717 mV, beyond the -636 mV where the committed
-sweep's interpolation ends. On the positive branch the first point, 752 mV, which follows a step of
-1.47 V from the last negative point, was 4.8 mV off, while the next ones, at 780 and 802 mV after
-steps of under 30 mV, were 1.2 and 2.4 mV off. So the error at the end of amplify carries a few
-millivolts of the previous cycle after a large step, and the committed sweep, which alternates the
-sign of its extended points, measures that memory together with the output headroom. What holds the
-previous cycle (the input sampling, the Miller capacitors or the CMFB) is not found yet. This run
-changed no committed file; its swing printed 574 mV, so a finer sweep alone does not meet the row.
+The swing margin at slow was 28.2 mV on the extracted stage. A first hand run with a finer extended
+sweep showed the error at the end of amplify carrying a few millivolts of the cycle before after a
+large step (4.8 mV after a 1.47 V step, 1.2 and 2.4 mV after small ones), and a finer sweep alone
+printed a swing of 574 mV.
+
+A second hand run saved the OTA's internal nodes over eight extended points at slow. In each large
+step the first stage slewed its tail current into Cc, xp or xn fell to about 0.04 V, which turned
+M5 or M6 off, and the rising output was left to its 3 uA PMOS source. The output common mode fell to
+0.36 V and then overshot to 0.63 V, the residue overshot its final value by up to 117 mV, and it was
+still moving 490 ns into the phase. The plain slew balance of a Miller OTA, I_out >= I_tail (1 + CL/Cc),
+asks for about 8 uA in each output branch with 4 uA in the tail, 0.49 pF of Cc and about 0.5 pF of
+load. On top of this the extracted OTA rested at an output common mode of 0.47 V against 0.54 V for
+vcm_out, because the CMFB's wiring is not symmetric: 8.2 fF from an to ctl against 1.7 fF from ap,
+8.7 fF from qp and rp to vbn on the p side only, and 1.2 to 1.5 fF more from cm1 and cm2 than from
+their complements on the p side. Making those couplings symmetric by hand in the extracted netlist
+raised the margin at slow from 28.2 to 53.2 mV, so the wiring explains only part of the loss.
+
+Attempts on the circuit:
+
+1. Class-AB output stage. The gates of M7 and M8 were coupled to xp and xn through 0.22 pF and set to
+   vbp while the outputs are shorted. In a short sweep on the schematic stage at slow the overshoot
+   was gone and the common mode stayed within 0.50 to 0.555 V, but the stability bench gave 41.7 deg
+   of differential and 27.3 deg of common-mode phase margin at typical (limits 60 and 45 deg), at fast
+   the floating gates took their operating point from leakage (33.9 dB of DC gain), and two transients
+   stopped in the simulator. It was not kept.
+2. Current moved from the tail to the output branches: tail 3 uA (6 vbp units), output branches
+   3.5 uA each (7 units), loads 1.74 um / 4 um for 1.5 uA. The supply current is unchanged. The
+   extracted stage at slow gives a swing of 736.7 mV and a margin of 126.2 mV, slope 1.9183; the phase
+   margins are 83.5, 90.4 and 78.7 deg (differential) and 61.6, 64.3 and 59.2 deg (common mode) at
+   typical, slow and fast. This is the present design.
