@@ -444,7 +444,7 @@ CHANNELS = {
 TRUNKS = {
     "xmdac_cfp": -7.0, "xmdac_cs1p": -6.5, "xmdac_cs2p": -6.0, "xmdac_seedp": -5.5,
     "xmdac_cfn": -5.0, "xmdac_cs1n": -4.5, "xmdac_cs2n": -4.0, "xmdac_seedn": -3.5,
-    "sumn": -2.0, "sump": 0.0,
+    "sump": -2.0, "sumn": 0.0,
     "dp": 28.4, "dn": 35.8,
     "xota_xp": 12.0, "xota_xn": 13.0, "vbp": 18.0, "outn": 19.1, "outp": 21.1,
     "ini": 28.0, "vbn": 29.0, "vcm_out": 30.0, "inib": 31.0,
@@ -643,7 +643,7 @@ def build(root):
     devices = flatten(cells, "stage")
     drawing = Layout()
 
-    summing_switches = ("xmdac.XMTOPN", "xmdac.XMTOPP")  # sumn's trunk is the farther one
+    summing_switches = ("xmdac.XMTOPP", "xmdac.XMTOPN")
     rows = []
     for block in ("xcmp", "xmdac"):
         rows += split_rows(drawing, block, transistor_lists(devices, block, "nmos", summing_switches), "nmos", "avss")
