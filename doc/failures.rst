@@ -368,3 +368,29 @@ millivolts of the previous cycle after a large step, and the committed sweep, wh
 sign of its extended points, measures that memory together with the output headroom. What holds the
 previous cycle (the input sampling, the Miller capacitors or the CMFB) is not found yet. This run
 changed no committed file; its swing printed 574 mV, so a finer sweep alone does not meet the row.
+
+Drawn stage: written wiring plan
+--------------------------------
+
+The channel-and-trunk scheme gave way to a plan written into the layout script: the rows and channels
+from the bottom up, the tracks of every channel and the position of every trunk. Three things went
+wrong on the way.
+
+- With the comparator's and the MDAC's rows facing one channel, a drop rising from the lower row and
+  one falling from the upper row met wherever two terminals lay within 0.4 um of each other, which
+  gave Metal2 spacing errors and joined sd and sdb to other nets in LVS. No track order avoids every
+  such pair, since mirrored nets ask for opposite orders on the two halves (o1b and o2b do). The
+  upper row's drops now go on Metal4 from a landing strip above the tracks.
+- Every avss shield of a channel was one entry of the track table, so only the last one was drawn.
+  x1 and x2 then differed by 0.94 fF to avss, and swapping their tracks swapped the imbalance. With
+  each shield drawn they carry 2.66 and 2.65 fF to avss.
+- o1 and o2 on neighbouring tracks had 5.15 fF between them. One empty track between them brought that
+  to 3.33 fF, with 6.34 and 6.44 fF to avss and 22.18 and 22.15 fF in all (8.1 against 6.6 fF to avss
+  before).
+
+The first version of the plan stopped at typical with "timestep too small" at 31.8 us, at node
+xib.pref of the bias cell, in the stage bench of both signoff/fraying_map.toml and signoff/stage.toml.
+Swapping the sump and sumn trunks, which moved their capacitance by less than 1 fF, let every corner
+run, so this is the convergence problem already listed and not a fault of the wiring. With the
+latch nodes balanced, the extracted threshold at typical is -2.75 mV against -2.4 mV before, and at
+slow -1.25 mV. What sets the remaining threshold is not found yet.
