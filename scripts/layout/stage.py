@@ -655,10 +655,15 @@ def build(root):
         rows.append(draw_resistor_row(drawing, name.replace(".", "_"), devices[name]))
     ota_caps = [d for n, d in devices.items() if n.startswith("xota.XC") and "cap_cmim" in d["model"]]
     rows.append(draw_cap_row(drawing, "ota_caps", ota_caps))
+    # OTA PMOS in three rows: the pair with its tail and load reference, the output sources with the CMFB
+    # switches, and the output short
     ota_pmos = transistor_lists(devices, "xota", "pmos")
     pair = [d for d in ota_pmos if d["nets"][1] in ("sump", "sumn")]
-    rest = [d for d in ota_pmos if d not in pair]
-    rows += split_rows(drawing, "xota", pair + rest, "pmos", "avdd")[::-1]
+    pair += [d for d in ota_pmos if d["nets"][0] in ("xota_tail", "xota_ldg")]
+    short = [d for d in ota_pmos if d["nets"][1] == "shtb" and "outp" in d["nets"] and "outn" in d["nets"]]
+    outputs = [d for d in ota_pmos if d not in pair and d not in short]
+    for index, devices_of_row in reversed(list(enumerate((pair, outputs, short)))):
+        rows.append(draw_transistor_row(drawing, "xota_pmos%d" % index, devices_of_row, "pmos", "avdd"))
     rows.append(draw_transistor_row(drawing, "summing_switches", [devices[n] for n in summing_switches], "nmos", "avss"))
     rows.append(draw_array(drawing, {n: d for n, d in devices.items() if n.startswith("xmdac.XC")}))
 
