@@ -368,3 +368,82 @@ millivolts of the previous cycle after a large step, and the committed sweep, wh
 sign of its extended points, measures that memory together with the output headroom. What holds the
 previous cycle (the input sampling, the Miller capacitors or the CMFB) is not found yet. This run
 changed no committed file; its swing printed 574 mV, so a finer sweep alone does not meet the row.
+
+CI time: the phase generator sets the time steps
+------------------------------------------------
+
+We profiled the stage bench at typical by stopping the transient at fixed offsets in two cycles and
+reading ngspice's counters, and by histogramming the accepted time points of 26 undisturbed cycles of
+the sweep. The run took 22,492 accepted and 7,731 rejected steps and 130,475 Newton iterations. Device
+loading took 83 % of the time, the factorisation 11 % and the solve 2 %. Each half cycle holds 296
+accepted points, most of them in four groups that follow the phase generator's edges:
+
+=================  ==============  =====================================================================
+after a clk edge   points          what switches
+=================  ==============  =====================================================================
+0 to 2 ns          57              bench clock buffers, ckn and ck, the early phase of the ending stage
+3 to 7 ns          53              lead2_slow crosses the p2 inverter, the late phases fall
+9 to 17 ns         77              gap2_slow crosses the busy2 inverter, p1e and p1 and their outputs rise
+65 to 75 ns        34              sha_slow crosses the p1d inverter, sht and shtb rise
+elsewhere          75              34 a cycle at the strobe and input step 700 ns after the rising edge
+=================  ==============  =====================================================================
+
+Newton iterations follow the same groups: about 250, 230, 400 to 490 and 190 for each half cycle.
+A third of all attempts are rejected, and they fall in the same groups. In the nanosecond before the
+non-overlap group, where busy2 crosses into the p1e gate, Newton takes about 7 iterations an attempt
+against 3 to 4 elsewhere.
+
+The phase generator alone, with the same clock, options and the cell bench's loads, needs about 3,200
+iterations a cycle, and the whole bench 3,526. The stages therefore add only a tenth, and every
+iteration evaluates all 607 transistors of the bench, of which 232 are the phase generator's. The
+bench clock chain with one inverter alone needs about 500 iterations a cycle.
+
+We then changed the phase generator alone (8.25 us, 26,069 iterations as drawn) to see what the
+groups cost:
+
+================================================================  ==============
+change                                                            iterations
+================================================================  ==============
+non-overlap delay removed (no MIM, L = 0.13 um)                   21,054 (-19 %)
+short delay removed                                               21,878 (-16 %)
+lead delay removed                                                23,442 (-10 %)
+inverters after the slow nodes at L = 0.13 um, or twice as wide   24,810 to 25,243
+the same inverters at L = 1 um                                    25,976 to 27,147
+phase gates, gating logic or output drivers resized               25,143 to 26,580
+one MIM unit on busy1 and busy2                                   24,697
+one-level output gates (AOI21, OAI21, NOR3, NAND3), 220 devices   24,721 (-5 %)
+the same with each phase from its own NOR3 and a clock-side lead   24,562
+every output load 1 fF                                            21,167 (-19 %)
+a feedback device on each slow node (Schmitt action)              stopped at 7.26 us
+================================================================  ==============
+
+So each delay is worth 10 to 19 % of the iterations, but the rows need all four groups (a lead of at
+least 2 ns, a non-overlap of 5 to 15 ns and the 50 ns short), and sizing or logic depth moves the
+count by 5 % at most. A redrawn phase generator would save little, since even the output loads, which
+are the stages' switches, account for only a fifth. We left xschem/phasegen.sch as drawn.
+
+The stage bench now factors its matrix with KLU (factorisation 63 s to 27 s, solve 13.5 s to 5.9 s).
+The figures stay within 0.06 mV. A single sg13g2_buf_4 clock buffer with 0.1 ns source edges cut
+another 6 % of the iterations but moved the swing margin by 0.4, 1.3 and 1.6 mV at typical, slow and
+fast, so the bench keeps its two clock buffers. The runs below shared the machine with four to six
+other ngspice runs, so the minutes carry about 10 %:
+
+===========  ============  ============  ==================  ========================
+corner       before (min)  KLU (min)     KLU and one buffer  swing margin (mV), three
+===========  ============  ============  ==================  ========================
+typical      8.7           8.2           6.9                 203.98, 203.96, 204.42
+slow         8.7           7.6           7.1                 28.22, 28.18, 29.48
+fast         8.4           7.3           6.5                 340.60, 340.59, 342.23
+===========  ============  ============  ==================  ========================
+
+The slope is 1.9173, 1.9180 and 1.9145 in every run.
+
+Two side findings:
+
+- The phase generator alone with the stage bench's options (no chgtol, 50 ns largest step) at ss,
+  85 C, 1.08 V and wcs passives stops with "timestep too small" at 2.25 us, the third rising clk edge,
+  after 17 s, with either solver. It may serve as a short reproducer for the Newton blow-up above.
+- A rhigh resistor in place of the non-overlap delay's long PMOS does not narrow the non-overlap
+  over the crossings, because its temperature coefficient of -2300 ppm/K makes the cold slow corner
+  the longest: 19.0 ns at ss, -40 C, 1.08 V with wcs passives against 10.7 ns at typical and 8.1 ns
+  at ff, -40 C, 1.32 V. An rppd resistor (+170 ppm/K) would need about 2000 squares.
