@@ -438,6 +438,13 @@ fast         8.4           7.3           6.5                 340.60, 340.59, 342
 
 The slope is 1.9173, 1.9180 and 1.9145 in every run.
 
+With KLU the 24 mismatch samples at typical took 202 CPU minutes (70 minutes on three processes,
+beside other runs). Samples 4 and 22, which stopped before, now finish, samples 6 and 11 still stop
+(at 25.76 and 28.76 us, 10 ns after a clk edge) and sample 20 now fails its operating point (gmin and
+source stepping, singular at shtb_a). The other 21 give slopes of 1.9163 to 1.9188 and swing margins
+of 189.5 to 283.9 mV, as before. The solver only moves the rounding, so this is the same open
+convergence failure picking other samples.
+
 Two side findings:
 
 - The phase generator alone with the stage bench's options (no chgtol, 50 ns largest step) at ss,
