@@ -419,6 +419,8 @@ STACK = ["xcmp_nmos0", "comparator", "xcmp_pmos0",
 # "shield" is an avss track from the rail across the channel, and "a|b" puts two nets that do not overlap on one
 # track.
 CHANNELS = {
+    # The CMFB's nets of the two sides are mirrored about ctl, so each sense and refresh capacitor sees the
+    # same neighbours.
     # The comparator's pairs are mirror images about its input pair. A shield on the outer side of each pair of the
     # latch gives both nets of the pair the same neighbours, and o1 and o2 keep a track apart.
     "comparator": ("xcmp_", "str strb - dec decb shield dp dn shield o1b o2b shield o1 - o2 shield x1 x2 shield "
@@ -427,12 +429,12 @@ CHANNELS = {
                        "downb seed_amp seed_ampb seed_smp seed_smpb seedp seedn - cfp cs1p cs2p - cfn cs1n cs2n - "
                        "outp - outn - ampb smpb up_pu"),
     "load": ("xota_", "outp outn - ctl - xp - xn - ldg"),
-    "switch_n": ("xota_", "sht inib ini cm1 cm2 vbn vcm_out ctl ap rp qp an rn qn - outp - outn - xp - xn"),
+    "switch_n": ("xota_", "sht inib ini cm1 cm2 vbn vcm_out ap rp qp ctl qn rn an - outp - outn - xp - xn"),
     "resistor_p": ("xota_", "xp zp"),
     "resistor_n": ("xota_", "xn zn"),
-    "capacitor": ("xota_", "avss ctl ap rp qp an rn qn - zp - zn - outn - outp"),
+    "capacitor": ("xota_", "avss ap rp qp ctl qn rn an - zp - zn - outn - outp"),
     "shorting": ("xota_", "shtb outp outn"),
-    "switch_p": ("xota_", "vbp inib ini cm1b cm2b vbn vcm_out ctl ap rp qp an rn qn - outp - outn"),
+    "switch_p": ("xota_", "vbp inib ini cm1b cm2b vbn vcm_out ap rp qp ctl qn rn an - outp - outn"),
     "pair": ("xota_", "vbp ldg - xp xn - tail - sump - sumn"),
     "summing": ("", "smpe vcm_in - sump - sumn"),
     "array": ("xmdac_", "avss seedn cs2n cs1n cfn seedp cs2p cs1p cfp - sump - sumn"),
