@@ -386,7 +386,15 @@ Attempts on the circuit:
    3.5 uA each (7 units), loads 1.74 um / 4 um for 1.5 uA. The supply current is unchanged. The
    extracted stage at slow gives a swing of 736.7 mV and a margin of 126.2 mV, slope 1.9183; the phase
    margins are 83.5, 90.4 and 78.7 deg (differential) and 61.6, 64.3 and 59.2 deg (common mode) at
-   typical, slow and fast. This is the present design.
+   typical, slow and fast. These figures were taken on the channel-and-trunk wiring, with margins of
+   281.3 and 255.1 mV at typical and fast and 189.4 mV at ss, 85 C, 1.08 V (the ss transistors with
+   bcs passives stopped in the simulator).
+3. CMFB tracks mirrored about ctl. With the written wiring plan of the drawn stage and the currents
+   of attempt 2 the margin at slow was 87.1 mV: the OTA's channels listed ctl next to ap and qp next
+   to an, so ap carried 6.8 fF to ctl against 2.0 fF for an, and qp 7.8 fF to an. The channels now
+   list ap, rp, qp, ctl, qn, rn, an, which gives 1.8 and 2.2 fF from ap and an to ctl. The stage bench
+   at slow then stopped in the simulator at 36.25 us, in its last extended point; the post run on the
+   data up to there gives a margin of 111.2 mV (swing 731.0 mV, slope 1.9186).
 
 Drawn stage: written wiring plan
 --------------------------------

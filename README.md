@@ -145,7 +145,10 @@ net reaches two channels without a trunk.
 - Top plates of a row are one TopMetal1 strip, and bottom plates are tied by Metal4 lines under
   the row, one per group.
 - The OTA input pair (XM1, XM2) and its loads (XM3, XM4) are interdigitated ABBAABBA, one finger
-  a unit.
+  a unit. The OTA's PMOS sit in three rows: the pair with its tail and the load reference, the
+  output sources with the CMFB switches, and the output short.
+- The CMFB's nets run mirrored about ctl (ap, rp, qp, ctl, qn, rn, an) in each of the OTA's
+  channels, so both sense capacitors see the same neighbours (1.8 and 2.2 fF from ap and an to ctl).
 - The comparator is placed as a mirror image about the middle of its input pair, so that each latch
   node has its twin on the other side. The input pair is interdigitated T A B | A B T, where T is
   half of the tail.
