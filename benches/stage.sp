@@ -2,9 +2,6 @@ fraying-map stage: residue transfer of one stage between real neighbours
 .include spice/stage.spice
 .include benches/ibias.spice
 
-* KLU factors this matrix in under half the time of the default solver, with the same figures
-.option klu
-
 * SUPPLIES
 vavdd avdd 0 {vdd}
 vdvdd dvdd 0 {dvdd}

@@ -174,11 +174,7 @@ or still fails, and the row stands in ``signoff/pending``.
        before settling some 300 ns into the phase.
      - minor
      - The kick is the DAC step on Cs1 fed through Cf to the outputs before the OTA answers; slew is
-       the tail current into Cc. Noted on the OTA schematic. Both lie inside the residue peak. At slow
-       the 3 uA output branches could not follow a 4 uA tail: xp fell to the rail, the output common
-       mode swung by 0.27 V and the residue overshot by up to 117 mV, which cost most of the swing
-       margin. The tail is now 3 uA and each output branch 3.5 uA, at the same supply current
-       (``doc/failures.rst``).
+       the tail current into Cc. Noted on the OTA schematic. Both lie inside the residue peak.
      - ``stage`` bench (the swing margin holds the peak of every amplify phase) and ``settle`` bench at
        slow with its margin in the README.
    * - C9

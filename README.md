@@ -121,23 +121,14 @@ draws the wires. `make doc/stage_layout.png` renders doc/stage_layout.png.
 
 ![stage layout](doc/stage_layout.png)
 
-The transistors sit in rows of one kind, each with its well tap on the side of its terminals.
-Supply pads run into the tap on Metal1, and each tap reaches its rail, a 1 um Metal4 strap at the
-left edge, through a Metal3 stub. The wires follow one layer plan: Metal2 vertical from every
-terminal to its track, Metal3 horizontal tracks in the channels between rows, and Metal4 vertical
-trunks between channels. The script lists the rows and channels from the bottom up, the tracks of
-every channel in order and the position of every trunk, and stops if a terminal finds no track or a
-net reaches two channels without a trunk.
+The transistors sit in rows of one kind, each with its well tap below it. Every terminal drops on
+Metal2 to its net's own Metal3 track in the channel under its row, and nets that reach several
+channels are joined by Metal4 trunks placed near their terminals. The summing nodes, outputs,
+inputs and the comparator's latch nodes keep two empty tracks on each side, and the summing nodes
+have their own trunks at the left edge, away from the others. This channel scheme assigns the
+tracks from the netlist, which is close to what a general router does; drawn wiring for the
+comparator core and the pairs is still to do and is listed.
 
-- The comparator's NMOS row is flipped to face its PMOS row across one channel, and so is the
-  MDAC's. The upper row's drops land on a Metal3 strip above the tracks and continue on Metal4, so
-  they never meet the lower row's Metal2.
-- In the comparator's channel the pairs of the latch (o1 and o2, x1 and x2, o1b and o2b, dp and dn)
-  lie on neighbouring tracks with an avss shield on the outer side, and o1 and o2 are one track
-  apart. inp and inn leave on trunks 1 um either side of the input pair's axis.
-- The eight bottom-plate trunks of the array and the two summing-node trunks run at the left of
-  the rows, 1.5 um apart as groups. The OTA's xp and xn trunks are 1 um apart, and outp and outn
-  pass on each side of the gap between the two Miller capacitors.
 - The 52 MDAC units form four rows (p, n, p, n) of 13 between two rows of dummies, with a dummy
   at each end of every row (38 dummies, both plates on avss). The second row of each side is its
   first turned through 180 degrees, so Cf, Cs1 and Cs2 of each side share one centroid. The centre
@@ -145,48 +136,28 @@ net reaches two channels without a trunk.
 - Top plates of a row are one TopMetal1 strip, and bottom plates are tied by Metal4 lines under
   the row, one per group.
 - The OTA input pair (XM1, XM2) and its loads (XM3, XM4) are interdigitated ABBAABBA, one finger
-  a unit. The OTA's PMOS sit in three rows: the pair with its tail and the load reference, the
-  output sources with the CMFB switches, and the output short.
-- The CMFB's nets run mirrored about ctl (ap, rp, qp, ctl, qn, rn, an) in each of the OTA's
-  channels, so both sense capacitors see the same neighbours (1.8 and 2.2 fF from ap and an to ctl).
+  a unit.
 - The comparator is placed as a mirror image about the middle of its input pair, so that each latch
   node has its twin on the other side. The input pair is interdigitated T A B | A B T, where T is
   half of the tail.
 
 The LVS schematic, build/netlist/stage_lvs.spice, is the three leaf netlists and spice/stage.spice.
 The estimated wire loads have left spice/stage.spice. The figures below are from `signoff extract`
-of the committed script and from `signoff run signoff/stage.toml -j 2 --out
-build/signoff/stage_drawn2` (DRC, LVS, the stage bench at each corner and the cf_line_short fault).
+of the committed script.
 
 | figure | value |
 |---|---|
-| size | 86.2 um x 194.2 um (16740 um2) |
+| size | 78.9 um x 236.5 um (18644 um2) |
 | DRC (kit deck, density and antenna rules not run) | no errors |
 | LVS (Magic and netgen) | match |
-| extracted capacitance of sump, sumn (estimate was 5 fF) | 55.0 fF, 51.5 fF, 16.3 fF of it between them |
-| sump, sumn to avss | 12.2 fF, 10.3 fF |
-| extracted capacitance of outp, outn (estimate was 15 fF) | 48.6 fF, 44.7 fF |
-| comparator latch nodes o1, o2 | 22.2 fF each, 6.3 and 6.4 fF of it to avss, 3.3 fF between them |
-| comparator nodes x1, x2 | 9.7 fF, 9.6 fF, 2.7 fF each to avss, 1.5 fF between them |
-| extracted wiring capacitance, whole stage | 1.32 pF |
+| extracted capacitance of sump, sumn (estimate was 5 fF) | 53.2 fF, 54.2 fF, 16.2 fF of it between them |
+| extracted capacitance of outp, outn (estimate was 15 fF) | 48.5 fF, 44.2 fF |
+| extracted wiring capacitance, whole stage | 1.62 pF |
 
-| stage bench on the extracted stage | typical | slow | fast |
-|---|---|---|---|
-| slope | 1.9189 | 1.9195 | 1.9165 |
-| swing margin, mV | at least 284.3 (1) | 54.5 (unmet) | 242.7 |
-| comparator threshold, mV | -2.75 | -1.25 | -3.75 |
-| residue offset, mV | 3.23 | 2.45 | 4.04 |
-
-(1) At typical the outputs stay on their line to the end of the sweep, so the bench gives a lower
-bound. `signoff sim signoff/fraying_map.toml stage --samples 0` at each corner (runs drawn2_typical,
-drawn2_slow and drawn2_fast under build/signoff) gives the same figures. The Results table above
-predates this wiring and still shows the channel-and-trunk layout, whose swing margin at slow was
-28.2 mV.
-
-The comparator limits the drawn stage. Its latch nodes carry only a few femtofarads of their own, and in
-the comparator's cell bench at typical an extra 1 fF on one latch node alone moves its threshold by
--7.8 mV. The latch nodes now carry the same capacitance within 0.1 fF, yet the threshold at typical
-stays near -2.75 mV, so what sets it is still open.
+The comparator limits the drawn stage. Its latch nodes carry only a few femtofarads of their own,
+and in the comparator's cell bench at typical an extra 1 fF on one latch node alone moves its
+threshold by -7.8 mV. Over the wiring variants tried, the extracted threshold ranged from -24 mV to
++14 mV.
 
 ## Ports
 
