@@ -153,7 +153,8 @@ or still fails, and the row stands in ``signoff/pending``.
      - The measured CI time (60 minutes on 8 cores, 324 CPU minutes, with the stage extracted) and
        each bench's time are in the README; the aim of 30 minutes is not met (pending ``ci_time``).
        Looser tolerances and trapezoidal integration halve the stage bench but move its swing figure
-       by 27 to 132 mV, and the phase generator alone takes a third of its CPU time
+       by 27 to 132 mV, and the phase generator alone takes a third of its CPU time. A profile puts
+       each of its four delays at 10 to 19 % of the iterations, and KLU saves 6 to 13 %
        (``doc/failures.rst``).
    * - C6
      - The five schematics were written by scripts and compared with their output in the tests.
@@ -174,7 +175,10 @@ or still fails, and the row stands in ``signoff/pending``.
        before settling some 300 ns into the phase.
      - minor
      - The kick is the DAC step on Cs1 fed through Cf to the outputs before the OTA answers; slew is
-       the tail current into Cc. Noted on the OTA schematic. Both lie inside the residue peak.
+       the tail current into Cc. Noted on the OTA schematic. Both lie inside the residue peak. At slow
+       the 3 uA output branches cannot follow the 4 uA tail: xp falls to the rail and the residue
+       overshoots by up to 117 mV, which costs most of the swing margin. A 3 uA tail with 3.5 uA
+       output branches gave 126.2 mV of margin at slow but is not landed (``doc/failures.rst``).
      - ``stage`` bench (the swing margin holds the peak of every amplify phase) and ``settle`` bench at
        slow with its margin in the README.
    * - C9

@@ -391,15 +391,28 @@ Attempts on the circuit:
    bcs passives stopped in the simulator).
 3. CMFB tracks mirrored about ctl. With the written wiring plan of the drawn stage and the currents
    of attempt 2 the margin at slow was 87.1 mV: the OTA's channels listed ctl next to ap and qp next
-   to an, so ap carried 6.8 fF to ctl against 2.0 fF for an, and qp 7.8 fF to an. The channels now
-   list ap, rp, qp, ctl, qn, rn, an, which gives 1.8 and 2.2 fF from ap and an to ctl. The stage bench
+   to an, so ap carried 6.8 fF to ctl against 2.0 fF for an, and qp 7.8 fF to an. Listing them as
+   ap, rp, qp, ctl, qn, rn, an gave 1.8 and 2.2 fF from ap and an to ctl. The stage bench
    at slow then stopped in the simulator at 36.25 us, in its last extended point; the post run on the
    data up to there gives a margin of 111.2 mV (swing 731.0 mV, slope 1.9186).
+
+None of the three is in the landed design. With attempts 2 and 3 and the written wiring together, one
+run of every bench at the three corners (signoff sim, runs v_all and v_loop) gave slopes of 1.9177
+and 1.9162 and margins of 288.2 and 213.6 mV at typical and fast, settle errors of 0.040 and 0.077 mV,
+divergence in 6 and 5 cycles and the first valid bit at 17.15 us at typical and slow. But the stage
+bench at slow stopped at 36.25 us, the settle bench at slow at 15.4 us and the loop bench at 107.3 us,
+the operating points of the divergence and power-down benches at slow failed, and the wake-up bench
+at fast gave its first valid bit at 24 us with 1.94 Mbit/s, because stage A's common mode settled
+only at edge 26 after the first enable. The stops are the open convergence failure picking other
+runs, but the wake-up at fast is a real regression whose cause was not looked into. The stage,
+wiring and options of the last whole CI run were therefore kept, and the swing at slow stays at
+28.2 mV.
 
 Drawn stage: written wiring plan
 --------------------------------
 
-The channel-and-trunk scheme gave way to a plan written into the layout script: the rows and channels
+This wiring was drawn and signed off on its own configuration but is not in the landed design (see
+the swing at slow above). It replaced the channel-and-trunk scheme by a plan written into the layout script: the rows and channels
 from the bottom up, the tracks of every channel and the position of every trunk. Three things went
 wrong on the way.
 
@@ -475,7 +488,7 @@ least 2 ns, a non-overlap of 5 to 15 ns and the 50 ns short), and sizing or logi
 count by 5 % at most. A redrawn phase generator would save little, since even the output loads, which
 are the stages' switches, account for only a fifth. We left xschem/phasegen.sch as drawn.
 
-The stage bench now factors its matrix with KLU (factorisation 63 s to 27 s, solve 13.5 s to 5.9 s).
+With KLU the stage bench factors its matrix faster (factorisation 63 s to 27 s, solve 13.5 s to 5.9 s).
 The figures stay within 0.06 mV. A single sg13g2_buf_4 clock buffer with 0.1 ns source edges cut
 another 6 % of the iterations but moved the swing margin by 0.4, 1.3 and 1.6 mV at typical, slow and
 fast, so the bench keeps its two clock buffers. The runs below shared the machine with four to six
@@ -496,7 +509,8 @@ beside other runs). Samples 4 and 22, which stopped before, now finish, samples 
 (at 25.76 and 28.76 us, 10 ns after a clk edge) and sample 20 now fails its operating point (gmin and
 source stepping, singular at shtb_a). The other 21 give slopes of 1.9163 to 1.9188 and swing margins
 of 189.5 to 283.9 mV, as before. The solver only moves the rounding, so this is the same open
-convergence failure picking other samples.
+convergence failure picking other samples. KLU is not in the landed benches: it saves only 6 to 13 %
+of the stage bench, and with it on every bench the loop bench stopped at 0.36 us.
 
 Two side findings:
 

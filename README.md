@@ -31,8 +31,9 @@ It re-seeds after 12 equal decisions in a row, which only an escaped loop gives.
 
 Both stage positions of every bench run the extracted layout of the drawn stage (Magic, capacitance
 only); the bias cell, the phase generator and the sequencer's kit buffers run from their schematics.
-The figures below come from one whole `.ci/run` on a clean clone of commit 7935f26, made on
-2026-12-23, unless a note says otherwise. No figure comes from a model.
+The figures below come from one whole `.ci/run` on a clean clone of commit 94a5da6 (the same
+circuits, benches and layout as commit 7935f26, which gave the same figures), made on 2026-12-23,
+unless a note says otherwise. No figure comes from a model.
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -70,8 +71,8 @@ extracted stage alone (signoff/stage.toml, the same stage bench) gives the same 
 In the loop bench at typical the core wakes up, is seeded and runs the map for 128 cycles after the
 first valid pair: all 256 bits count and avdd with ibias draws 27.96 uA. `make loop` prints those bits.
 
-CI took 60 minutes (59.7) on 8 cores in that run, of commit 7935f26 (324 CPU minutes), against the specification's aim of 30;
-the review runs shared the machine for its first 10 minutes. Each bench runs on one thread: the stage
+CI took 77 minutes (77.1) on 8 cores in the run of commit 94a5da6 (422 CPU minutes of user time), and
+60 minutes in the earlier run of commit 7935f26, against the specification's aim of 30. Each bench runs on one thread: the stage
 bench took 7 to 10 minutes a run, settle 10, divergence 5, wake-up 9 to 10, the loop 22, power-down
 about 1 and stability under 1 minute. The stage bench runs 27 times and 3 more for the Cf fault, and the
 configuration of the drawn stage 3 more. The loop bench is the last of the long runs to start, so it
@@ -111,6 +112,17 @@ does at the slow corner, and the phase generator's non-overlap leaves the plan's
 cold (4.6 ns) and at slow and hot (16.1 ns); its early phases lead by 2.1 to 5.8 ns and the race-free
 hold_b window is 502 to 505 ns. Settling stays within the 2 mV limit everywhere, with its least
 margin at slow and hot (1.45 mV).
+
+### Output stage and written wiring, not landed
+
+The swing at slow is lost in the OTA's output stage: its 3 uA output branches cannot follow the
+4 uA tail in a large step, so the residue overshoots by up to 117 mV, and the extracted CMFB wiring
+adds a common-mode error of about 70 mV. A 3 uA tail with 3.5 uA output branches, at the same supply
+current, gave a margin of 126.2 mV at slow on the present wiring (run sz_slow), and a layout script
+with the wiring written out per channel was drawn, DRC clean and LVS matched. With both, one run of
+every bench at the three corners (runs v_all and v_loop) stopped in the simulator at slow and in the
+loop bench, and the wake-up at fast gave its first valid bit at 24 us. Neither change is in this
+landing. doc/failures.rst records the three attempts on the swing and the runs.
 
 ## Drawn stage
 
