@@ -372,32 +372,37 @@ load. On top of this the extracted OTA rested at an output common mode of 0.47 V
 vcm_out, because the CMFB's wiring is not symmetric: 8.2 fF from an to ctl against 1.7 fF from ap,
 8.7 fF from qp and rp to vbn on the p side only, and 1.2 to 1.5 fF more from cm1 and cm2 than from
 their complements on the p side. Making those couplings symmetric by hand in the extracted netlist
-raised the margin at slow from 28.2 to 53.2 mV, so the wiring explains only part of the loss.
+raised the margin at slow from 28.2 to 53.2 mV (hand run of the whole stage bench in ngspice on that
+edited netlist), so the wiring explains only part of the loss. The hand runs used the extracted
+stage unless named otherwise.
 
 Attempts on the circuit:
 
 1. Class-AB output stage. The gates of M7 and M8 were coupled to xp and xn through 0.22 pF and set to
-   vbp while the outputs are shorted. In a short sweep on the schematic stage at slow the overshoot
+   vbp while the outputs are shorted. In a short sweep on the schematic stage at slow (hand run in ngspice) the overshoot
    was gone and the common mode stayed within 0.50 to 0.555 V, but the stability bench gave 41.7 deg
-   of differential and 27.3 deg of common-mode phase margin at typical (limits 60 and 45 deg), at fast
+   of differential and 27.3 deg of common-mode phase margin at typical (limits 60 and 45 deg, schematic
+   OTA, signoff sim run ab_stab), at fast
    the floating gates took their operating point from leakage (33.9 dB of DC gain), and two transients
    stopped in the simulator. It was not kept.
 2. Current moved from the tail to the output branches: tail 3 uA (6 vbp units), output branches
    3.5 uA each (7 units), loads 1.74 um / 4 um for 1.5 uA. The supply current is unchanged. The
-   extracted stage at slow gives a swing of 736.7 mV and a margin of 126.2 mV, slope 1.9183; the phase
+   extracted stage at slow gives a swing of 736.7 mV and a margin of 126.2 mV, slope 1.9183 (signoff sim
+   run sz_slow); the phase
    margins are 83.5, 90.4 and 78.7 deg (differential) and 61.6, 64.3 and 59.2 deg (common mode) at
-   typical, slow and fast. These figures were taken on the channel-and-trunk wiring, with margins of
+   typical, slow and fast (schematic OTA, run sz_stab). These figures were taken on the channel-and-trunk
+   wiring, with margins of
    281.3 and 255.1 mV at typical and fast and 189.4 mV at ss, 85 C, 1.08 V (the ss transistors with
-   bcs passives stopped in the simulator).
+   bcs passives stopped in the simulator), runs sz_tf and sz_cross on the extracted stage.
 3. CMFB tracks mirrored about ctl. With the written wiring plan of the drawn stage and the currents
-   of attempt 2 the margin at slow was 87.1 mV: the OTA's channels listed ctl next to ap and qp next
+   of attempt 2 the margin at slow was 87.1 mV (extracted, run klu_slow): the OTA's channels listed ctl next to ap and qp next
    to an, so ap carried 6.8 fF to ctl against 2.0 fF for an, and qp 7.8 fF to an. Listing them as
    ap, rp, qp, ctl, qn, rn, an gave 1.8 and 2.2 fF from ap and an to ctl. The stage bench
-   at slow then stopped in the simulator at 36.25 us, in its last extended point; the post run on the
+   at slow (extracted, run sym_slow) then stopped in the simulator at 36.25 us, in its last extended point; the post run on the
    data up to there gives a margin of 111.2 mV (swing 731.0 mV, slope 1.9186).
 
 None of the three is in the landed design. With attempts 2 and 3 and the written wiring together, one
-run of every bench at the three corners (signoff sim, runs v_all and v_loop) gave slopes of 1.9177
+run of every bench at the three corners on the extracted stage (signoff sim, runs v_all and v_loop) gave slopes of 1.9177
 and 1.9162 and margins of 288.2 and 213.6 mV at typical and fast, settle errors of 0.040 and 0.077 mV,
 divergence in 6 and 5 cycles and the first valid bit at 17.15 us at typical and slow. But the stage
 bench at slow stopped at 36.25 us, the settle bench at slow at 15.4 us and the loop bench at 107.3 us,
@@ -411,7 +416,10 @@ wiring and options of the last whole CI run were therefore kept, and the swing a
 Drawn stage: written wiring plan
 --------------------------------
 
-This wiring was drawn and signed off on its own configuration but is not in the landed design (see
+The capacitances below come from the extraction in `signoff run signoff/stage.toml` (run stage_drawn2)
+of that script. When the OTA's widths changed the script split the OTA's PMOS into two rows instead of
+three and stopped; the rows are now grouped by function. This wiring was drawn and signed off on its
+own configuration but is not in the landed design (see
 the swing at slow above). It replaced the channel-and-trunk scheme by a plan written into the layout script: the rows and channels
 from the bottom up, the tracks of every channel and the position of every trunk. Three things went
 wrong on the way.
@@ -491,7 +499,8 @@ are the stages' switches, account for only a fifth. We left xschem/phasegen.sch 
 With KLU the stage bench factors its matrix faster (factorisation 63 s to 27 s, solve 13.5 s to 5.9 s).
 The figures stay within 0.06 mV. A single sg13g2_buf_4 clock buffer with 0.1 ns source edges cut
 another 6 % of the iterations but moved the swing margin by 0.4, 1.3 and 1.6 mV at typical, slow and
-fast, so the bench keeps its two clock buffers. The runs below shared the machine with four to six
+fast, so the bench kept its two clock buffers. The runs below (signoff sim runs base_, klu_ and new_
+at each corner, extracted stage) shared the machine with four to six
 other ngspice runs, so the minutes carry about 10 %:
 
 ===========  ============  ============  ==================  ========================

@@ -118,9 +118,10 @@ margin at slow and hot (1.45 mV).
 The swing at slow is lost in the OTA's output stage: its 3 uA output branches cannot follow the
 4 uA tail in a large step, so the residue overshoots by up to 117 mV, and the extracted CMFB wiring
 adds a common-mode error of about 70 mV. A 3 uA tail with 3.5 uA output branches, at the same supply
-current, gave a margin of 126.2 mV at slow on the present wiring (run sz_slow), and a layout script
+current, gave a margin of 126.2 mV at slow on the extracted stage with the present wiring (signoff sim
+run sz_slow), and a layout script
 with the wiring written out per channel was drawn, DRC clean and LVS matched. With both, one run of
-every bench at the three corners (runs v_all and v_loop) stopped in the simulator at slow and in the
+every bench at the three corners on the extracted stage (runs v_all and v_loop) stopped in the simulator at slow and in the
 loop bench, and the wake-up at fast gave its first valid bit at 24 us. Neither change is in this
 landing. doc/failures.rst records the three attempts on the swing and the runs.
 
