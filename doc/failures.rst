@@ -530,3 +530,14 @@ Two side findings:
   over the crossings, because its temperature coefficient of -2300 ppm/K makes the cold slow corner
   the longest: 19.0 ns at ss, -40 C, 1.08 V with wcs passives against 10.7 ns at typical and 8.1 ns
   at ff, -40 C, 1.32 V. An rppd resistor (+170 ppm/K) would need about 2000 squares.
+
+Sequencer raised valid on an escaped loop after the discard
+-----------------------------------------------------------
+
+The sequencer bench kicks stage A of the model past its fixed point right after the first falling
+edge of the discard. The escape count reached 12 inside the discard, but only RUN tested it, so the
+sequencer went from DISCARD to RUN and raised valid for one cycle on a saturated pair (18 failed
+checks). DISCARD now tests the count as RUN does and goes to PRESEED, so valid stays low and the
+loop is seeded again. The same bench showed that the count compared dec_a with the previous dec_b,
+which is not the order in which the comparators decide. It now follows the last pair's dec_a, this
+pair's dec_b and then its dec_a. With a limit of 12 both orders drop valid on the same edge.

@@ -60,12 +60,13 @@ module sequencer #(
   end
 
   // ESCAPE DETECTION
-  // Decisions are counted in the order they were made: dec_b of the previous cycle, then this cycle's pair.
+  // Decisions are counted in the order they were made: the last pair's dec_a, then dec_b of the rising
+  // edge before this one, then this cycle's dec_a.
   always_comb begin
-    if (dec_a != bits[1])     run_length_next = (dec_b_fall == dec_a) ? 5'd2 : 5'd1;
-    else if (dec_b_fall != dec_a) run_length_next = 5'd1;
-    else if (run_length > 5'd29) run_length_next = run_length;
-    else                      run_length_next = run_length + 5'd2;
+    if (dec_b_fall != bits[0])   run_length_next = (dec_a == dec_b_fall) ? 5'd2 : 5'd1;
+    else if (dec_a != dec_b_fall) run_length_next = 5'd1;
+    else if (run_length > 5'd29)  run_length_next = run_length;
+    else                          run_length_next = run_length + 5'd2;
   end
 
   // STATE
@@ -89,8 +90,9 @@ module sequencer #(
           count_next = 4'(DISCARD_CYCLES - 1);
         end
         DISCARD:
-          if (count == 0) state_next = RUN;
-          else            count_next = count - 4'd1;
+          if (run_length_next >= 5'(RUN_LIMIT)) state_next = PRESEED;
+          else if (count == 0)                  state_next = RUN;
+          else                                  count_next = count - 4'd1;
         RUN:
           if (run_length_next >= 5'(RUN_LIMIT)) state_next = PRESEED;
         PRESEED:
