@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases by hand. The first whole circuit was then read and run on a clean clone,
-and its findings are the rows C1 to C10. The table keeps each finding, the fix that is now in the
+and its findings are the rows C1 to C10. The drawn and extracted stage was then run and read the same
+way, and its findings are the rows D1 to D8. The table keeps each finding, the fix that is now in the
 design and the bench, run or fault that covers it. "Pending" means the covering run is not built yet
 or still fails, and the row stands in ``signoff/pending``.
 
@@ -197,3 +198,53 @@ or still fails, and the row stands in ``signoff/pending``.
      - ``settle`` bench: 0.0042, 0.033 and 0.046 mV at typical, slow and fast on the schematic stage;
        0.42, 0.50 and 0.47 mV on the extracted stage, whose first cycle after the operating point is
        no longer compared (``doc/failures.rst``).
+   * - D1
+     - Mismatch samples 4, 6, 11 and 22 of the stage bench at typical stop with "timestep too small",
+       2 of the 3 Cf fault runs stop, and each of the 33 stage-bench runs costs 7 to 10 CPU minutes.
+     - serious
+     - Not yet in the design. The proposed fix is a time-step limit inside the phase generator's
+       switching windows, set from the bench by breakpoints, with fewer cycles where no figure needs
+       them. The model bench already carries that limit.
+     - Pending ``slope_mismatch``, ``swing_mismatch`` and ``ci_time``. The ``model`` bench runs its
+       own stage simulation with the limit at every corner.
+   * - D2
+     - The swing margin at slow is 28.2 mV against 100 mV, because the OTA's output branches cannot
+       follow its tail in a large step and the CMFB wiring is asymmetric.
+     - serious
+     - Not yet in the design. Three attempts are recorded in ``doc/failures.rst``.
+     - Pending ``swing`` and ``crossings``. The ``model`` bench fits the swing limits at each corner.
+   * - D3
+     - One femtofarad on one latch node moves the comparator threshold by 7.8 mV, and the threshold is
+       searched only against a static source.
+     - serious
+     - Not yet in the design.
+     - Pending ``comparator_offset``. The ``model`` bench takes the threshold of the stage's own
+       search at each corner into the model's bit statistics.
+   * - D4
+     - The landed wiring takes its tracks from the netlist, close to a general router.
+     - style
+     - Not yet in the design. The written wiring plan is described in ``doc/failures.rst``.
+     - Pending ``stage_wiring``.
+   * - D5
+     - With the Cf fault the slope runs at typical and one more corner stop, so the fault gives no
+       figure there.
+     - serious
+     - Not yet in the design.
+     - Pending ``cf_unit_missing``.
+   * - D6
+     - The escape share over 24 samples at slow stops in 4 samples and gives no three-sigma figure.
+     - serious
+     - Not yet in the design.
+     - Pending ``escape_share_slow`` (``make review``).
+   * - D7
+     - CI takes 64.7 minutes on 8 cores and 368.6 CPU minutes.
+     - serious
+     - The whole-circuit rows come first in the locked limits, so signoff starts the long single
+       runs first. Shorter stage benches are still to do.
+     - Pending ``ci_time``; the README gives each bench's CPU minutes.
+   * - D8
+     - The stops are the simulator's: PSP103 overflows in one Newton attempt and ngspice evaluates
+       OSDI devices from that iterate in every retry.
+     - tool
+     - No row is eased. A run that stops leaves its row pending.
+     - Pending ``convergence``.
