@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/netlist/%.spice)
 export PDK ?= ihp-sg13g2
 PYTHON_EXE ?= python3
 
-.PHONY: all netlists rtl layout loop test signoff sim review crossings clean
+.PHONY: all netlists rtl layout loop test signoff sim bits plots review crossings clean
 
 all: netlists rtl layout
 
@@ -52,6 +52,21 @@ loop: all
 
 sim: all
 	signoff sim $(CONFIG) $(BENCH) --corner $(or $(CORNER),typical)
+
+# RAW BITS
+# 2^20 bits of the model fitted at one corner, packed MSB first for outside statistical suites
+bits: all
+	signoff sim $(CONFIG) model --corner $(or $(CORNER),typical) --samples 0
+	@mkdir -p build/bits
+	cp build/signoff/fraying_map.sim.model/spec/model/$(or $(CORNER),typical)/bits.bin build/bits/$(or $(CORNER),typical).bin
+
+# DATASHEET PLOTS
+# from one run each of the model and wake-up benches at typical; gnuplot draws them
+plots: all
+	signoff sim $(CONFIG) model --corner typical --samples 0
+	tclsh scripts/plots.tcl transfer build/signoff/fraying_map.sim.model/spec/model/typical/transfer.data doc/transfer.png
+	signoff sim $(CONFIG) wakeup --corner typical --samples 0
+	tclsh scripts/plots.tcl wakeup build/signoff/fraying_map.sim.wakeup/spec/wakeup/typical/wakeup.data doc/wakeup.png
 
 # REVIEW RUNS
 # cases too long for CI: the escape share over 24 samples at slow, the escape at typical and slow,
