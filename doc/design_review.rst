@@ -44,7 +44,8 @@ or still fails, and the row stands in ``signoff/pending``.
        the fixed points and must see valid drop and counted bits again: at typical and slow on the
        extracted stage valid drops at edge 32 and bits count again 15.95 us after the kick. The kick
        first came too late in B's amplify phase to leave the interval at typical (see
-       ``doc/failures.rst``). Pending: the sequencer bench case with the model forced to escape.
+       ``doc/failures.rst``). The ``sequencer`` bench forces the model to escape in the run and in the
+       discard, and checks that valid drops, the loop is seeded again and valid returns.
    * - R4
      - The power-down row failed on the plan's own numbers, with the bench's ibias reference on avdd.
      - serious
@@ -106,7 +107,9 @@ or still fails, and the row stands in ``signoff/pending``.
      - serious
      - en clears the synchroniser asynchronously, so pd and valid follow a falling en without a clock,
        and the next enable runs the whole sequence.
-     - ``rtl/sequencer.sv``. Pending: the sequencer bench case that stops clk after en falls.
+     - ``rtl/sequencer.sv``. The ``sequencer`` bench lowers en and stops clk right after it, and
+       checks that pd rises and valid drops without a clock and that the next enable runs the whole
+       sequence.
    * - C1
      - The stage bench at slow stopped at 2.76 us with "timestep too small ... node xib.pref", as did
        settle and wake-up at slow, 7 of 24 mismatch samples, and the operating points of divergence

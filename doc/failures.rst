@@ -541,3 +541,12 @@ checks). DISCARD now tests the count as RUN does and goes to PRESEED, so valid s
 loop is seeded again. The same bench showed that the count compared dec_a with the previous dec_b,
 which is not the order in which the comparators decide. It now follows the last pair's dec_a, this
 pair's dec_b and then its dec_a. With a limit of 12 both orders drop valid on the same edge.
+
+Model bench: the swing inputs did not saturate at typical
+---------------------------------------------------------
+
+The model bench first took the clip levels from two inputs at +-1.3 Vr. At typical the positive one
+still lay on its line (930 mV against a swing above 1 V), so SWING_HIGH was only a bound. The inputs
+are now +-1.6 Vr, whose outputs saturate at every corner, and the bench prints a note whenever a
+saturating input still lies within 2 mV of its line. The two saturated cycles cost more time steps:
+the bench at typical went from 596 to 918 CPU seconds.
