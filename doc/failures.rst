@@ -499,7 +499,7 @@ are the stages' switches, account for only a fifth. We left xschem/phasegen.sch 
 With KLU the stage bench factors its matrix faster (factorisation 63 s to 27 s, solve 13.5 s to 5.9 s).
 The figures stay within 0.06 mV. A single sg13g2_buf_4 clock buffer with 0.1 ns source edges cut
 another 6 % of the iterations but moved the swing margin by 0.4, 1.3 and 1.6 mV at typical, slow and
-fast, so the bench kept its two clock buffers. The runs below (signoff sim runs base_, klu_ and new_
+fast, so the bench kept its two clock buffers. The runs below (signoff sim runs ``base_``, ``klu_`` and ``new_``
 at each corner, extracted stage) shared the machine with four to six
 other ngspice runs, so the minutes carry about 10 %:
 
@@ -550,3 +550,15 @@ still lay on its line (930 mV against a swing above 1 V), so SWING_HIGH was only
 are now +-1.6 Vr, whose outputs saturate at every corner, and the bench prints a note whenever a
 saturating input still lies within 2 mV of its line. The two saturated cycles cost more time steps:
 the bench at typical went from 596 to 918 CPU seconds.
+
+Wake-up runs hit their time-out in CI
+-------------------------------------
+
+In the CI run of 98111d3 the three wake-up runs were stopped by their 20-minute time-out and gave
+no figure, so the function, wake-up and seed_hold_b rows were not measured and the configuration
+ended SIGNOFF FAIL. The locked rows now start with the whole-circuit benches, so the loop, the three
+wake-up runs, the three divergence runs and the first settle run start together with the three runs
+of the stage configuration: eleven single-thread runs on eight cores. Every run then took about
+twice its time on an idle machine (the loop 40 minutes instead of 22, divergence 11 instead of 5).
+The time-outs of the loop, wake-up, divergence and settle benches are now 90, 45, 40 and 45 minutes
+(settle took 20 minutes at typical in that run). They bound a single run and judge no figure.
