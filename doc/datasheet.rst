@@ -72,8 +72,8 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one whole ``.ci/run`` of commit 98111d3 on a clean clone (2026-12-24). Both
-stage positions of every transistor bench simulate the extracted layout of the drawn stage (Magic,
+Every figure below except the wake-up rows (note 1) comes from one whole ``.ci/run`` of commit
+98111d3 on a clean clone (2026-12-24). Both stage positions of every transistor bench simulate the extracted layout of the drawn stage (Magic,
 capacitance only); the bias cell, the phase generator and the kit buffers around the sequencer run
 from their schematics, and the stability bench takes the OTA from its schematic. Figures marked
 model come from the real-number model fitted at that corner to the extracted stage.
@@ -222,8 +222,9 @@ model come from the real-number model fitted at that corner to the extracted sta
      - flow, OpenSTA
 
 (1) The wake-up runs of that CI run hit their time-out. These figures come from ``signoff sim`` of
-the wake-up bench at each corner on the same circuits, not from a whole CI run. (2) The first valid bit is the first
-after which every bit counts and stage A's common mode lies within 10 mV of its final band.
+the wake-up bench at each corner on the same circuits, not from a whole CI run. (2) The first valid
+bit is the first after which every bit counts and stage A's common mode lies within 10 mV of its
+final band.
 (3) ngspice stopped with "timestep too small" in samples 4, 6, 11 and 22, so the row gives no
 verdict. The range covers the 20 samples that finished. (4) Unmet: at slow the OTA's output branches
 cannot follow its tail in a large step (``doc/failures.rst``).
