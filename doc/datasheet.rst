@@ -73,10 +73,11 @@ Electrical characteristics
 --------------------------
 
 Every figure below except the wake-up rows (note 1) comes from one whole ``.ci/run`` of commit
-98111d3 on a clean clone (2026-12-24). Both stage positions of every transistor bench simulate the extracted layout of the drawn stage (Magic,
-capacitance only); the bias cell, the phase generator and the kit buffers around the sequencer run
-from their schematics, and the stability bench takes the OTA from its schematic. Figures marked
-model come from the real-number model fitted at that corner to the extracted stage.
+98111d3 on a clean clone (2026-12-24). Both stage positions of every transistor bench simulate the
+extracted layout of the drawn stage (Magic, capacitance only). The bias cell, the phase generator and
+the kit buffers around the sequencer run from their schematics, and the stability bench takes the
+OTA from its schematic. Figures marked model come from the real-number model fitted at that corner
+to the extracted stage.
 
 .. list-table::
    :header-rows: 1
