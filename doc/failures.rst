@@ -561,4 +561,6 @@ wake-up runs, the three divergence runs and the first settle run start together 
 of the stage configuration: eleven single-thread runs on eight cores. Every run then took about
 twice its time on an idle machine (the loop 40 minutes instead of 22, divergence 11 instead of 5).
 The time-outs of the loop, wake-up, divergence and settle benches are now 90, 45, 40 and 45 minutes
-(settle took 20 minutes at typical in that run). They bound a single run and judge no figure.
+(settle took 20 minutes at typical in that run). They bound a single run and judge no figure. In a
+later CI run of 10f0cea, not left to finish, the wake-up runs took 20 minutes each and gave their
+figures.

@@ -69,7 +69,9 @@ its last eight readings (doc/failures.rst).
 (3) In the CI run of 98111d3 the three wake-up runs hit their 20-minute time-out and gave no figure
 (doc/failures.rst). Their time-out is now 45 minutes. These figures come from `signoff sim` of the
 wake-up bench at the three corners on the same circuits, with seven other runs sharing the machine
-as at the start of CI; each run took 19 to 20 minutes. They are not from a whole CI run.
+as at the start of CI; each run took 19 to 20 minutes. A second `.ci/run` on a clean clone of
+commit 10f0cea, which was started late in the session and not left to finish, gave the same three
+figures at every corner from wake-up runs of 20 minutes each, inside the new time-out.
 
 The stops are a Newton attempt 3 to 15 ns after a clock edge in the phase generator that overflows
 the PSP103 model to NaN, which ngspice then carries into every retry (doc/failures.rst). They move
