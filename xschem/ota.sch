@@ -21,14 +21,14 @@ C {ipin.sym} -400 520 0 0 {name=p14 lab=sht}
 C {ipin.sym} -400 560 0 0 {name=p15 lab=shtb}
 C {ipin.sym} -400 600 0 0 {name=p16 lab=ini}
 C {ipin.sym} -400 640 0 0 {name=p17 lab=inib}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M0 l=2u w=8u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.82p ad=1.52p ps=13.64u pd=11.04u
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=M0 l=2u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.44p ad=1.14p ps=10.88u pd=8.28u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 20 30 0 0 {name=l2 sig_type=std_logic lab=tail}
 C {lab_pin.sym} -20 0 0 0 {name=l3 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 20 0 0 0 {name=l4 sig_type=std_logic lab=avdd}
-T {tail 4 uA, 8 vbp units} 60 -40 0 0 0.2 0.2 {}
+T {tail 3 uA, 6 vbp units} 60 -40 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} -100 150 0 0 {name=M1 l=0.75u w=24u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X
 as=6.36p ad=4.56p ps=38.12u pd=25.52u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -44,21 +44,21 @@ C {lab_pin.sym} 120 180 0 0 {name=l10 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 80 150 0 0 {name=l11 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 120 150 0 0 {name=l12 sig_type=std_logic lab=avdd}
 T {W/L 32 for gm at 2 uA, 18 um2 for offset} 160 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} -100 300 0 0 {name=M3 l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.38p ps=5.36u pd=2.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} -100 300 0 0 {name=M3 l=4u w=1.74u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.5916p ad=0.3306p ps=4.84u pd=2.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} -80 270 0 0 {name=l13 sig_type=std_logic lab=xp}
 C {lab_pin.sym} -80 330 0 0 {name=l14 sig_type=std_logic lab=avss}
 C {lab_pin.sym} -120 300 0 0 {name=l15 sig_type=std_logic lab=ldg}
 C {lab_pin.sym} -80 300 0 0 {name=l16 sig_type=std_logic lab=avss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M4 l=4u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
-as=0.68p ad=0.38p ps=5.36u pd=2.76u
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 300 0 0 {name=M4 l=4u w=1.74u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X
+as=0.5916p ad=0.3306p ps=4.84u pd=2.5u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 120 270 0 0 {name=l17 sig_type=std_logic lab=xn}
 C {lab_pin.sym} 120 330 0 0 {name=l18 sig_type=std_logic lab=avss}
 C {lab_pin.sym} 80 300 0 0 {name=l19 sig_type=std_logic lab=ldg}
 C {lab_pin.sym} 120 300 0 0 {name=l20 sig_type=std_logic lab=avss}
-T {loads 2 uA, 3.4:1 mirror of M9 with M10's unit current off it} 160 280 0 0 0.2 0.2 {}
+T {loads 1.5 uA, 3:1 mirror of M9 with M10's unit current off it} 160 280 0 0 0.2 0.2 {}
 T {L=4u, W/L 1/2: their offset share goes as 1/L in strong inversion; longer slows the CM loop} 160 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=M11 l=2u w=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X
 as=0.68p ad=0.38p ps=5.36u pd=2.76u
@@ -84,21 +84,23 @@ C {lab_pin.sym} 620 300 0 0 {name=l32 sig_type=std_logic lab=avss}
 T {M10 one vbn unit, so ctl rests at vbn} 660 260 0 0 0.2 0.2 {}
 T {The path from the load gates to the outputs is non-inverting for CM.} 660 290 0 0 0.2 0.2 {}
 T {M10 inverts once more, so the sense caps close a negative loop.} 660 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M7 l=2u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.44p ad=1.14p ps=10.88u pd=8.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 900 0 0 0 {name=M7 l=2u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.48p ad=1.48p ps=10.96u pd=10.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 920 -30 0 0 {name=l33 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 920 30 0 0 {name=l34 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 880 0 0 0 {name=l35 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 920 0 0 0 {name=l36 sig_type=std_logic lab=avdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M8 l=2u w=6u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X
-as=1.44p ad=1.14p ps=10.88u pd=8.28u
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M8 l=2u w=7u ng=7 m=1 model=sg13_lv_pmos spiceprefix=X
+as=1.48p ad=1.48p ps=10.96u pd=10.96u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {lab_pin.sym} 1120 -30 0 0 {name=l37 sig_type=std_logic lab=avdd}
 C {lab_pin.sym} 1120 30 0 0 {name=l38 sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1080 0 0 0 {name=l39 sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1120 0 0 0 {name=l40 sig_type=std_logic lab=avdd}
-T {3 uA each, 6 vbp units} 1160 -40 0 0 0.2 0.2 {}
+T {3.5 uA each, 7 vbp units} 1160 -40 0 0 0.2 0.2 {}
+T {More than the tail, so the rising output keeps up with the first stage's slew.} 1160 -20 0 0 0.2 0.2 {}
+T {With 3 uA against a 4 uA tail, xp fell to the rail at slow and the residue overshot by 0.1 V.} 1160 0 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 900 300 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X
 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -129,8 +131,8 @@ C {lab_pin.sym} 1600 170 0 0 {name=l55 sig_type=std_logic lab=zn}
 C {lab_pin.sym} 1600 230 0 0 {name=l56 sig_type=std_logic lab=outn}
 T {Cc 0.49 pF} 1660 180 0 0 0.2 0.2 {}
 T {At the start of amplify the DAC step on Cs1 reaches the outputs through Cf before the OTA answers,} 1660 220 0 0 0.2 0.2 {}
-T {so they first jump by about a fifth of the step, either way. They then slew at 4 to 5 V/us on} 1660 240 0 0 0.2 0.2 {}
-T {the tail current into Cc and overshoot by some 40 mV before settling. The kick and the overshoot} 1660 260 0 0 0.2 0.2 {}
+T {so they first jump by about a fifth of the step, either way. They then slew on the tail} 1660 240 0 0 0.2 0.2 {}
+T {current into Cc and overshoot a little before settling. The kick and the overshoot} 1660 260 0 0 0.2 0.2 {}
 T {are part of the residue peak that the swing margin holds.} 1660 280 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 600 0 0 {name=CM1 model=cap_cmim w=2.6u l=2.6u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 570 0 0 {name=l57 sig_type=std_logic lab=ap}

@@ -34,20 +34,16 @@ M3_TEXT = (30, 25)
 DEVICE_GAP = 0.9         # activ to activ, leaves room for the next gate column
 GATE_COLUMN = 0.65
 ROW_WIDTH = 60.0
+ROW_GAP = 1.2            # between two rows that share no channel
 TRACK_PITCH = 0.5
-TRUNK_PITCH = 0.5
 CHANNEL_MARGIN = 0.7
+LANDING = 1.0            # from the top track to the landing strip of a shared channel
 UNIT = 2.6               # MDAC unit capacitor side
 UNIT_PITCH = 4.2         # keeps neighbouring TopMetal1 strips 1.68 apart
 EXIT_GAP = 2.0           # widens the gap after the first dummy column for the summing-node TopVia1
 CAP_GAP = 2.0
-
-SENSITIVE = {"sump", "sumn", "outp", "outn", "inp", "inn", "xcmp_x1", "xcmp_x2", "xcmp_o1", "xcmp_o2",
-             "str", "xcmp_strb"}
-PAIRS = [("xcmp_o1", "xcmp_o2"), ("xcmp_x1", "xcmp_x2"), ("xcmp_o1b", "xcmp_o2b"), ("dp", "dn"),
-         ("xcmp_dp_s", "xcmp_dn_s"), ("inp", "inn"), ("outp", "outn"), ("xota_xp", "xota_xn")]
-GUARD = 2                        # empty tracks on each side of a sensitive net
-LEFT_TRUNKS = ["sump", "sumn"]   # short way from the array to the input pair, clear of the other trunks
+RAILS = {"avss": -9.5, "avdd": -8.0}
+RAIL_WIDTH = 1.0
 
 PORTS = ("avdd avss inp inn outp outn vbp vbn vcm_in vcm_out smp smpb smpe amp ampb str sht shtb "
          "ini inib cm1 cm1b cm2 cm2b sd sdb dec").split()
@@ -133,8 +129,9 @@ class Layout:
             self.square(cell, spec, x, y, half)
 
 
-# Each row is its own cell, drawn at y = 0 and placed once the channels below it are sized. A terminal is an M2
-# landing (net, x, y) from which an M2 vertical drops to the net's own M3 track in the channel under the row.
+# Each row is its own cell, drawn at y = 0 with its terminals below, and placed once the channel it faces is
+# sized. A row under its channel is flipped. A terminal is an M2 landing (net, x, y) from which an M2 vertical
+# runs to the net's M3 track in that channel.
 class Row:
     def __init__(self, drawing, name):
         self.drawing = drawing
@@ -144,6 +141,8 @@ class Row:
         self.top = 0.0
         self.y = 0.0
         self.shift = 0.0
+        self.tap = None
+        self.flipped = False
 
     def box(self, spec, *corners):
         self.drawing.box(self.cell, spec, *corners)
@@ -162,9 +161,9 @@ class Row:
 
 
 # TRANSISTOR ROWS
-def draw_mos(row, device, x0):
+def draw_mos(row, device, x0, supply):
     """Places one PCell with its activ at (x0, 0). Gate column on the left (right when mirrored), source and drain
-    pads below."""
+    pads below, and pads on the supply run straight down into the well tap."""
     p = device["params"]
     kind = "pmos" if "pmos" in device["model"] else "nmos"
     w, l, ng = microns(p["w"]), microns(p["l"]), int(p.get("ng", "1"))
@@ -198,9 +197,13 @@ def draw_mos(row, device, x0):
         strips = strips[::-1]
     for index, strip in enumerate(strips):
         xc = x0 + strip.center().x
+        net = source if index % 2 == 0 else drain
+        if net == supply:
+            row.box(M1, xc - 0.105, -1.0, xc + 0.105, 0.05)
+            continue
         row.box(M1, xc - 0.105, -0.45, xc + 0.105, 0.05)
         row.square(V1, xc, -0.30, 0.095)
-        row.terminals.append((source if index % 2 == 0 else drain, xc, -0.15))
+        row.terminals.append((net, xc, -0.15))
 
     row.extend(-0.45, finger + 0.42)
     return right
@@ -216,7 +219,7 @@ def draw_transistor_row(drawing, name, devices, kind, supply):
         mirrored = device.get("mirrored", False)
         if mirrored and row.axis is None:
             row.axis = x - (DEVICE_GAP - GATE_COLUMN) / 2.0
-        x = draw_mos(row, device, x if mirrored else x + GATE_COLUMN) + (GATE_COLUMN if mirrored else 0.0)
+        x = draw_mos(row, device, x if mirrored else x + GATE_COLUMN, supply) + (GATE_COLUMN if mirrored else 0.0)
         x += DEVICE_GAP - GATE_COLUMN
     right = x - DEVICE_GAP + GATE_COLUMN + 0.5
     height = row.top
@@ -228,8 +231,10 @@ def draw_transistor_row(drawing, name, devices, kind, supply):
     while x + 0.16 < right - 0.07:
         row.box(CONT, x, -1.18, x + 0.16, -1.02)
         x += 0.5
+    row.box(M2, -0.3, -1.25, 0.4, -0.95)
     row.square(V1, 0.3, -1.10, 0.095)
-    row.terminals.append((supply, 0.3, -0.95))
+    row.square(V2, 0.3, -1.10, 0.095)
+    row.tap = (supply, 0.3, -1.10)
     if kind == "pmos":
         row.box(NWELL, -0.4, -1.6, right + 0.4, height + 0.2)
         row.box(PSD, 0.6, -0.3, right - 0.2, height - 0.12)
@@ -399,135 +404,167 @@ def draw_array(drawing, devices):
     return row
 
 
-# CHANNELS AND TRUNKS
-def with_guards(nets):
-    """Puts an empty slot on each side of a sensitive net, so no other wire runs next to it at minimum space."""
-    slots = []
-    for net in nets:
-        if net in SENSITIVE:
-            while slots and slots[-GUARD:] != [None] * GUARD:
-                slots.append(None)
-            slots += [net] + [None] * GUARD
-        else:
-            slots.append(net)
-    return slots
+# WIRING
+# Layer plan: Metal1 inside the devices and taps, Metal2 vertical from each terminal to its track, Metal3
+# horizontal tracks in the channels, Metal4 vertical trunks between channels and the two supply rails at the left.
+# STACK lists the rows and channels from the bottom up. A row faces the channel below it, or the one above it
+# when it has none below.
+STACK = ["xcmp_nmos0", "comparator", "xcmp_pmos0",
+         "xmdac_nmos0", "mdac", "xmdac_pmos0",
+         "load", "xota_nmos0", "switch_n", "xota_nmos1", "resistor_p", "xota_XR1", "resistor_n", "xota_XR2",
+         "capacitor", "ota_caps", "shorting", "xota_pmos2", "switch_p", "xota_pmos1", "pair", "xota_pmos0",
+         "summing", "summing_switches", "array", "mdac_array"]
 
+# Tracks of each channel from the bottom up, with the prefix of its block's nets. "-" leaves a track empty,
+# "shield" is an avss track from the rail across the channel, and "a|b" puts two nets that do not overlap on one
+# track.
+CHANNELS = {
+    # The CMFB's nets of the two sides are mirrored about ctl, so each sense and refresh capacitor sees the
+    # same neighbours.
+    # The comparator's pairs are mirror images about its input pair. A shield on the outer side of each pair of the
+    # latch gives both nets of the pair the same neighbours, and o1 and o2 keep a track apart.
+    "comparator": ("xcmp_", "str strb - dec decb shield dp dn shield o1b o2b shield o1 - o2 shield x1 x2 shield "
+                            "tail inp inn dp_s|dn_s dec_s|decb_s"),
+    "mdac": ("xmdac_", "dp dn - inp - inn - - up_pd down_s1 down_s2 seed_s1 seed_s2 smp amp sd sdb up upb down "
+                       "downb seed_amp seed_ampb seed_smp seed_smpb seedp seedn - cfp cs1p cs2p - cfn cs1n cs2n - "
+                       "outp - outn - ampb smpb up_pu"),
+    "load": ("xota_", "outp outn - ctl - xp - xn - ldg"),
+    "switch_n": ("xota_", "sht inib ini cm1 cm2 vbn vcm_out ap rp qp ctl qn rn an - outp - outn - xp - xn"),
+    "resistor_p": ("xota_", "xp zp"),
+    "resistor_n": ("xota_", "xn zn"),
+    "capacitor": ("xota_", "avss ap rp qp ctl qn rn an - zp - zn - outn - outp"),
+    "shorting": ("xota_", "shtb outp outn"),
+    "switch_p": ("xota_", "vbp inib ini cm1b cm2b vbn vcm_out ap rp qp ctl qn rn an - outp - outn"),
+    "pair": ("xota_", "vbp ldg - xp xn - tail - sump - sumn"),
+    "summing": ("", "smpe vcm_in - sump - sumn"),
+    "array": ("xmdac_", "avss seedn cs2n cs1n cfn seedp cs2p cs1p cfp - sump - sumn"),
+}
 
-def place_trunks(drawing, rows, channel_nets):
-    """Gives every net that reaches more than one channel a vertical Metal4 trunk, as near the middle of its
-    terminals as the trunks already placed and the Metal4 inside the rows allow. Short trunks go first."""
-    spans, xs = {}, {}
-    for index, row in enumerate(rows):
-        for net, x, _ in row.terminals:
-            lo, hi = spans.get(net, (index, index))
-            spans[net] = (min(lo, index), max(hi, index))
-            xs.setdefault(net, []).append(x + row.shift)
-    blocked = []  # (first channel, last channel, x1, x2)
-    for index, row in enumerate(rows):
-        for box in drawing.shapes(row.cell, M4):
-            blocked.append((index + 1, index, box.left + row.shift - 0.4, box.right + row.shift + 0.4))
-    trunk_x = {}
-    for order, net in enumerate(LEFT_TRUNKS):
-        trunk_x[net] = -1.0 - 3 * TRUNK_PITCH * order
-        blocked.append((spans[net][0], spans[net][1], trunk_x[net] - 0.4, trunk_x[net] + 0.4))
-
-    # No trunk of another block crosses the comparator rows over the latch, to keep its two sides alike.
-    core = [(index, row.shift + row.axis - 16.0, row.shift + row.axis + 16.0)
-            for index, row in enumerate(rows) if row.cell.name.startswith("xcmp_")]
-
-    def free(x, lo, hi, keep, net):
-        if not net.startswith("xcmp_"):
-            for index, x1, x2 in core:
-                if lo <= index < hi and x1 < x < x2:
-                    return False
-        for first, last, x1, x2 in blocked:
-            passes = first <= hi and last >= lo if first <= last else lo <= last < hi
-            if passes and x1 - keep < x < x2 + keep:
-                return False
-        return True
-
-    partner = {}
-    for first, second in PAIRS:
-        partner[first], partner[second] = second, first
-    nets = [n for n in spans if spans[n][0] < spans[n][1] and n not in LEFT_TRUNKS]
-    for net in sorted(nets, key=lambda n: (spans[n][1] - spans[n][0], min(n, partner.get(n, n)), n)):
-        lo, hi = spans[net]
-        values = sorted(xs[net])
-        wanted = round(values[len(values) // 2] / TRUNK_PITCH) * TRUNK_PITCH
-        twin = partner.get(net)
-        if twin in trunk_x:
-            # mirror the twin's trunk about the middle of the two nets' terminals
-            axis = (sum(xs[net]) / len(xs[net]) + sum(xs[twin]) / len(xs[twin])) / 2.0
-            wanted = round((2.0 * axis - trunk_x[twin]) / TRUNK_PITCH) * TRUNK_PITCH
-        keep = TRUNK_PITCH * GUARD if net in SENSITIVE else 0.0
-        for step in range(2000):
-            x = wanted + TRUNK_PITCH * ((step + 1) // 2) * (1 if step % 2 else -1)
-            if x > 0.0 and free(x, lo, hi, keep, net):
-                break
-        trunk_x[net] = x
-        margin = 0.4 + keep
-        blocked.append((lo, hi, x - margin, x + margin))
-    return trunk_x
+# Trunks, x in um. The array's bottom plates and the summing nodes run at the left of the rows, with 1.5 um between
+# the two groups, and the comparator's inputs leave on trunks mirrored about its input pair. The OTA's trunks that
+# cross its capacitor row sit on capacitor terminals of their own net or clear of them.
+TRUNKS = {
+    "xmdac_cfp": -7.0, "xmdac_cs1p": -6.5, "xmdac_cs2p": -6.0, "xmdac_seedp": -5.5,
+    "xmdac_cfn": -5.0, "xmdac_cs1n": -4.5, "xmdac_cs2n": -4.0, "xmdac_seedn": -3.5,
+    "sump": -2.0, "sumn": 0.0,
+    "dp": 28.4, "dn": 35.8,
+    "xota_xp": 12.0, "xota_xn": 13.0, "vbp": 18.0, "outn": 19.1, "outp": 21.1,
+    "ini": 28.0, "vbn": 29.0, "vcm_out": 30.0, "inib": 31.0,
+    "xota_ap": 41.66, "xota_ldg": 42.6, "xota_ctl": 43.7, "xota_rp": 50.86, "xota_qp": 52.9, "xota_an": 55.46,
+    "xota_zp": 60.5, "xota_zn": 61.28, "xota_rn": 64.66, "xota_qn": 66.7,
+}
+COMPARATOR_INPUTS = 1.0  # trunk offset of inp and inn from the comparator's axis
 
 
 def assemble(drawing, rows):
-    channel_nets = []
-    for index, row in enumerate(rows):
-        first_x = {}
-        for net, x, _ in row.terminals:
-            first_x[net] = min(first_x.get(net, x), x)
-        # Sensitive nets take the tracks nearest the row, each next to its twin. Which twin goes first alternates
-        # from channel to channel, so both get about the same length of Metal2.
-        twin = {a: b for pair in PAIRS for a, b in (pair, pair[::-1])}
-
-        def order(net):
-            group = min(first_x[net], first_x.get(twin.get(net), first_x[net]))
-            return (net not in LEFT_TRUNKS, net not in SENSITIVE, group, first_x[net] * (-1) ** index)
-        channel_nets.append(sorted(first_x, key=order))
-    trunk_x = place_trunks(drawing, rows, channel_nets)
-
     top = drawing.top
+    nets = {t[0] for row in rows.values() for t in row.terminals} | set(RAILS)
+
+    def full(prefix, net):
+        return prefix + net if prefix + net in nets else net
+
+    # stacking
+    track_y, landing, shields = {}, {}, []
     y = 0.0
-    track_y = {}
-    for index, row in enumerate(rows):
-        slots = with_guards(channel_nets[index])
-        for k, net in enumerate(reversed(slots)):
-            if net:
-                track_y[(index, net)] = y + k * TRACK_PITCH
-        y += (len(slots) - 1) * TRACK_PITCH + CHANNEL_MARGIN
-        row.y = y - row.bottom
-        top.insert(db.DCellInstArray(row.cell.cell_index(), db.DTrans(db.DVector(row.shift, row.y))))
-        y = row.y + row.top + CHANNEL_MARGIN
+    for index, name in enumerate(STACK):
+        if name in CHANNELS:
+            prefix, tracks = CHANNELS[name]
+            y += CHANNEL_MARGIN
+            for k, names in enumerate(tracks.split()):
+                for net in names.split("|"):
+                    if net == "shield":
+                        shields.append((name, "avss", y + k * TRACK_PITCH))
+                    elif net != "-":
+                        track_y[(name, full(prefix, net))] = y + k * TRACK_PITCH
+            y += (len(tracks.split()) - 1) * TRACK_PITCH
+            if rows[STACK[index - 1]].flipped:
+                y += LANDING
+                landing[name] = y
+            y += CHANNEL_MARGIN
+            continue
+        row = rows[name]
+        below = STACK[index - 1] if index else None
+        row.flipped = below not in CHANNELS
+        row.channel = STACK[index + 1] if row.flipped else below
+        if row.flipped and index:
+            y += ROW_GAP
+        row.y = y + row.top if row.flipped else y - row.bottom
+        trans = db.DCplxTrans(1.0, 0.0, row.flipped, row.shift, row.y)
+        top.insert(db.DCellInstArray(row.cell.cell_index(), trans))
+        y = row.y - row.bottom if row.flipped else row.y + row.top
 
-        spans = {}
+    # drops
+    # Where two rows face one channel, the upper row's drops land on a short Metal3 strip above the tracks and go
+    # on down in Metal4, so they never meet the lower row's Metal2.
+    spans = {}
+    for name, row in rows.items():
         for net, x, yt in row.terminals:
-            x += row.shift
-            yk = track_y[(index, net)]
-            drawing.box(top, M2, x - 0.1, row.y + yt, x + 0.1, yk - 0.145)
-            drawing.square(top, V2, x, yk, 0.095)
-            lo, hi = spans.get(net, (x, x))
-            spans[net] = (min(lo, x), max(hi, x))
-        for net, (lo, hi) in spans.items():
-            yk = track_y[(index, net)]
-            if net in trunk_x:
-                lo, hi = min(lo, trunk_x[net]), max(hi, trunk_x[net])
-                drawing.square(top, V3, trunk_x[net], yk, 0.095)
-            if hi - lo < 1.0:
-                hi = lo + 1.0
-            drawing.box(top, M3, lo - 0.15, yk - 0.1, hi + 0.15, yk + 0.1)
+            x, yt = row.shift + x, row.y - yt if row.flipped else row.y + yt
+            if (row.channel, net) not in track_y:
+                raise SystemExit("channel %s has no track for %s" % (row.channel, net))
+            yk = track_y[(row.channel, net)]
+            if row.flipped:
+                drawing.box(top, M2, x - 0.1, yt, x + 0.1, yk + 0.145)
+                drawing.square(top, V2, x, yk, 0.095)
+            elif row.channel in landing:
+                yl = landing[row.channel]
+                drawing.box(top, M2, x - 0.1, yt, x + 0.1, yl + 0.055)
+                drawing.square(top, V2, x, yl + 0.2, 0.095)
+                drawing.box(top, M3, x - 0.1, yl - 0.4, x + 0.1, yl + 0.35)
+                drawing.square(top, V3, x, yl - 0.25, 0.095)
+                drawing.box(top, M4, x - 0.1, yl - 0.105, x + 0.1, yk - 0.145)
+                drawing.square(top, V3, x, yk, 0.095)
+            else:
+                drawing.box(top, M2, x - 0.1, yt, x + 0.1, yk - 0.145)
+                drawing.square(top, V2, x, yk, 0.095)
+            lo, hi = spans.get((row.channel, net), (x, x))
+            spans[(row.channel, net)] = (min(lo, x), max(hi, x))
+        if row.tap:
+            net, x, yt = row.tap
+            track_y[(name, net)] = row.y + yt * (-1 if row.flipped else 1)
+            spans[(name, net)] = (row.shift + x, row.shift + x)
 
-    for net, x in trunk_x.items():
-        ys = [yk for (index, n), yk in track_y.items() if n == net]
-        drawing.box(top, M4, x - 0.1, min(ys) - 0.15, x + 0.1, max(ys) + 0.15)
+    # tracks
+    trunks = dict(TRUNKS, **RAILS)
+    comparator = rows["xcmp_pmos0"]
+    trunks["inp"] = comparator.shift + comparator.axis - COMPARATOR_INPUTS
+    trunks["inn"] = comparator.shift + comparator.axis + COMPARATOR_INPUTS
+    extent = {}
+    for (channel, net), (lo, hi) in spans.items():
+        extent[channel] = max(extent.get(channel, hi), hi)
+    for channel, net, yk in shields:
+        drawing.square(top, V3, trunks[net], yk, 0.095)
+        drawing.box(top, M3, trunks[net] - 0.15, yk - 0.1, extent[channel] + 0.15, yk + 0.1)
+    for (channel, net), yk in track_y.items():
+        if net in trunks:
+            drawing.square(top, V3, trunks[net], yk, 0.095)
+            lo, hi = spans.get((channel, net), (trunks[net], trunks[net]))
+            spans[(channel, net)] = (min(lo, trunks[net]), max(hi, trunks[net]))
+        elif (channel, net) not in spans:
+            raise SystemExit("track of %s in channel %s reaches nothing" % (net, channel))
+        lo, hi = spans[(channel, net)]
+        hi = max(hi, lo + 1.0)
+        drawing.box(top, M3, lo - 0.15, yk - 0.1, hi + 0.15, yk + 0.1)
 
-    # port labels on the track of each port's first channel
+    # trunks and rails
+    reach = {}
+    for (channel, net), yk in list(track_y.items()) + [((c, n), yk) for c, n, yk in shields]:
+        reach.setdefault(net, []).append(yk)
+    for net, ys in reach.items():
+        if net not in trunks:
+            if len(ys) > 1:
+                raise SystemExit("%s has tracks in several channels and no trunk" % net)
+            continue
+        half = RAIL_WIDTH / 2 if net in RAILS else 0.1
+        drawing.box(top, M4, trunks[net] - half, min(ys) - 0.15, trunks[net] + half, max(ys) + 0.15)
+
+    # port labels on each port's lowest track
     for net in PORTS:
-        keys = sorted((index, n) for (index, n) in track_y if n == net)
+        keys = sorted((yk, channel) for (channel, n), yk in track_y.items() if n == net)
         if not keys:
             raise SystemExit("port %s has no wire" % net)
-        yk = track_y[keys[0]]
-        first = rows[keys[0][0]]
-        x = trunk_x[net] if net in trunk_x else first.shift + min(t[1] for t in first.terminals if t[0] == net)
+        yk, channel = keys[0]
+        x = trunks[net] if net in trunks else spans[(channel, net)][0]
         drawing.square(top, M3_PIN, x, yk, 0.1)
         top.shapes(drawing.layout.layer(*M3_TEXT)).insert(db.DText(net, db.DTrans(db.DVector(x, yk))))
 
@@ -608,7 +645,6 @@ def build(root):
     devices = flatten(cells, "stage")
     drawing = Layout()
 
-    # rows from the bottom; the summing nodes only run between the top three
     summing_switches = ("xmdac.XMTOPP", "xmdac.XMTOPN")
     rows = []
     for block in ("xcmp", "xmdac"):
@@ -621,16 +657,24 @@ def build(root):
         rows.append(draw_resistor_row(drawing, name.replace(".", "_"), devices[name]))
     ota_caps = [d for n, d in devices.items() if n.startswith("xota.XC") and "cap_cmim" in d["model"]]
     rows.append(draw_cap_row(drawing, "ota_caps", ota_caps))
+    # OTA PMOS in three rows: the pair with its tail and load reference, the output sources with the CMFB
+    # switches, and the output short
     ota_pmos = transistor_lists(devices, "xota", "pmos")
     pair = [d for d in ota_pmos if d["nets"][1] in ("sump", "sumn")]
-    rest = [d for d in ota_pmos if d not in pair]
-    rows += split_rows(drawing, "xota", pair + rest, "pmos", "avdd")[::-1]
+    pair += [d for d in ota_pmos if d["nets"][0] in ("xota_tail", "xota_ldg")]
+    short = [d for d in ota_pmos if d["nets"][1] == "shtb" and "outp" in d["nets"] and "outn" in d["nets"]]
+    outputs = [d for d in ota_pmos if d not in pair and d not in short]
+    for index, devices_of_row in reversed(list(enumerate((pair, outputs, short)))):
+        rows.append(draw_transistor_row(drawing, "xota_pmos%d" % index, devices_of_row, "pmos", "avdd"))
     rows.append(draw_transistor_row(drawing, "summing_switches", [devices[n] for n in summing_switches], "nmos", "avss"))
     rows.append(draw_array(drawing, {n: d for n, d in devices.items() if n.startswith("xmdac.XC")}))
 
     drawn = sum(1 for d in devices.values() if d["model"] in ("sg13_lv_nmos", "sg13_lv_pmos", "cap_cmim", "rppd"))
     if drawn != len(devices):
         raise SystemExit("devices of an unknown kind in the stage")
+    rows = {row.cell.name: row for row in rows}
+    if set(rows) != set(STACK) - set(CHANNELS):
+        raise SystemExit("the stack does not list exactly the rows drawn: %s" % sorted(rows))
     assemble(drawing, rows)
     return drawing
 
