@@ -4,8 +4,10 @@ fraying-map divergence: two whole loops seeded alike, one kicked by 1 mV
 .include benches/ibias.spice
 
 * SUPPLIES
-vavdd avdd 0 {vdd}
-vdvdd dvdd 0 {dvdd}
+* The supplies ramp up before the first clock edge. At slow the operating point with the supplies up
+* failed in gmin and source stepping, while one at zero supply always solves.
+vavdd avdd 0 pwl(0 0 0.2u {vdd})
+vdvdd dvdd 0 pwl(0 0 0.2u {dvdd})
 
 * CONTROLS
 * The wake-up sequence of the sequencer, drawn as bench sources through kit buffers: hold for six

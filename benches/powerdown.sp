@@ -6,9 +6,11 @@ fraying-map powerdown: core held in power-down by the sequencer, dvdd 50 mV belo
 
 * SUPPLIES
 * the bench's ibias reference leg is on vbench, so only the core's avdd pin and ibias are counted
-vavdd avdd_src 0 {vdd}
-vdvdd dvdd 0 {vdd - 0.05}
-vbench vbench 0 {vdd}
+* The supplies ramp up in the first 0.2 us. At slow the operating point with the supplies up failed in
+* gmin and source stepping, while one at zero supply always solves.
+vavdd avdd_src 0 pwl(0 0 0.2u {vdd})
+vdvdd dvdd 0 pwl(0 0 0.2u {vdd - 0.05})
+vbench vbench 0 pwl(0 0 0.2u {vdd})
 viavdd avdd_src avdd 0
 viib ibias_host ibias 0
 
