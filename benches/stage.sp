@@ -93,6 +93,7 @@ save v(inp) v(inn) v(outp) v(outn) v(dec) v(dec_load)
 * although the search only reads one decision a cycle, so the default is restored
 set xtrtol=7
 tran 5n 37.25u 0 50n
+rusage time accept rejected
 let x = v(inp) - v(inn)
 let y = v(outp) - v(outn)
 linearize x y v(dec) v(dec_load)
