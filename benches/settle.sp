@@ -9,6 +9,55 @@ vdvdd dvdd 0 {dvdd}
 * Each copy is the stage bench's stage between its neighbours. The input alternates between the ends of
 * the interval, so the load stage's capacitors hold the opposite extreme when they connect.
 
+* STEP LIMIT
+* Breakpoints every 0.5 ns for 22 ns after each clock edge and every 1 ns from 55 to 80 ns keep the time
+* step short while the phase generators switch, where a longer step can let a Newton attempt overflow
+* the PSP103 model and stop the run with "timestep too small". The nodes drive nothing. Each pattern
+* repeats every clock period from 200 ns before the rising edge, because ngspice sets no breakpoint
+* after the last point of a repeat and would otherwise skip the first points of a window.
+vlimit_s limit_s 0 pwl(
++ 0 0  200n 1m  200.5n 0  201n 1m  201.5n 0  202n 1m  202.5n 0  203n 1m
++ 203.5n 0  204n 1m  204.5n 0  205n 1m  205.5n 0  206n 1m  206.5n 0  207n 1m
++ 207.5n 0  208n 1m  208.5n 0  209n 1m  209.5n 0  210n 1m  210.5n 0  211n 1m
++ 211.5n 0  212n 1m  212.5n 0  213n 1m  213.5n 0  214n 1m  214.5n 0  215n 1m
++ 215.5n 0  216n 1m  216.5n 0  217n 1m  217.5n 0  218n 1m  218.5n 0  219n 1m
++ 219.5n 0  220n 1m  220.5n 0  221n 1m  221.5n 0  222n 1m  255n 0  256n 1m
++ 257n 0  258n 1m  259n 0  260n 1m  261n 0  262n 1m  263n 0  264n 1m
++ 265n 0  266n 1m  267n 0  268n 1m  269n 0  270n 1m  271n 0  272n 1m
++ 273n 0  274n 1m  275n 0  276n 1m  277n 0  278n 1m  279n 0  280n 1m
++ 750n 1m  750.5n 0  751n 1m  751.5n 0  752n 1m  752.5n 0  753n 1m  753.5n 0
++ 754n 1m  754.5n 0  755n 1m  755.5n 0  756n 1m  756.5n 0  757n 1m  757.5n 0
++ 758n 1m  758.5n 0  759n 1m  759.5n 0  760n 1m  760.5n 0  761n 1m  761.5n 0
++ 762n 1m  762.5n 0  763n 1m  763.5n 0  764n 1m  764.5n 0  765n 1m  765.5n 0
++ 766n 1m  766.5n 0  767n 1m  767.5n 0  768n 1m  768.5n 0  769n 1m  769.5n 0
++ 770n 1m  770.5n 0  771n 1m  771.5n 0  772n 1m  805n 0  806n 1m  807n 0
++ 808n 1m  809n 0  810n 1m  811n 0  812n 1m  813n 0  814n 1m  815n 0
++ 816n 1m  817n 0  818n 1m  819n 0  820n 1m  821n 0  822n 1m  823n 0
++ 824n 1m  825n 0  826n 1m  827n 0  828n 1m  829n 0  830n 1m
++ 1000n 0) td=50n r=0
+rlimit_s limit_s 0 1g
+vlimit_l limit_l 0 pwl(
++ 0 0  200n 1m  200.5n 0  201n 1m  201.5n 0  202n 1m  202.5n 0  203n 1m
++ 203.5n 0  204n 1m  204.5n 0  205n 1m  205.5n 0  206n 1m  206.5n 0  207n 1m
++ 207.5n 0  208n 1m  208.5n 0  209n 1m  209.5n 0  210n 1m  210.5n 0  211n 1m
++ 211.5n 0  212n 1m  212.5n 0  213n 1m  213.5n 0  214n 1m  214.5n 0  215n 1m
++ 215.5n 0  216n 1m  216.5n 0  217n 1m  217.5n 0  218n 1m  218.5n 0  219n 1m
++ 219.5n 0  220n 1m  220.5n 0  221n 1m  221.5n 0  222n 1m  255n 0  256n 1m
++ 257n 0  258n 1m  259n 0  260n 1m  261n 0  262n 1m  263n 0  264n 1m
++ 265n 0  266n 1m  267n 0  268n 1m  269n 0  270n 1m  271n 0  272n 1m
++ 273n 0  274n 1m  275n 0  276n 1m  277n 0  278n 1m  279n 0  280n 1m
++ 750n 1m  750.5n 0  751n 1m  751.5n 0  752n 1m  752.5n 0  753n 1m  753.5n 0
++ 754n 1m  754.5n 0  755n 1m  755.5n 0  756n 1m  756.5n 0  757n 1m  757.5n 0
++ 758n 1m  758.5n 0  759n 1m  759.5n 0  760n 1m  760.5n 0  761n 1m  761.5n 0
++ 762n 1m  762.5n 0  763n 1m  763.5n 0  764n 1m  764.5n 0  765n 1m  765.5n 0
++ 766n 1m  766.5n 0  767n 1m  767.5n 0  768n 1m  768.5n 0  769n 1m  769.5n 0
++ 770n 1m  770.5n 0  771n 1m  771.5n 0  772n 1m  805n 0  806n 1m  807n 0
++ 808n 1m  809n 0  810n 1m  811n 0  812n 1m  813n 0  814n 1m  815n 0
++ 816n 1m  817n 0  818n 1m  819n 0  820n 1m  821n 0  822n 1m  823n 0
++ 824n 1m  825n 0  826n 1m  827n 0  828n 1m  829n 0  830n 1m
++ 5050n 0) td=50n r=0
+rlimit_l limit_l 0 1g
+
 * 45 % DUTY
 xbias_s avdd 0 ibias_s pdx_s pdxb_s vbp_s vbn_s vcm_in_s vcm_out_s bias
 xib_s avdd avdd ibias_s ibias_source
