@@ -42,21 +42,23 @@ vlimit limit 0 pwl(
 rlimit limit 0 1g
 
 * INPUT
-* x in units of Vr plus a fine part from the threshold search, one value a cycle, changed 200 ns after
-* the comparator latched. The neighbour's output is its Thevenin equivalent in the amplify phase: 2 kOhm
-* and 50 fF a side.
+* x in units of Vr, one value a cycle changed 200 ns after the comparator latched, plus a fine part from
+* the threshold searches. Cycles 0 to 7 hold x at zero for the stage's own threshold, 8 to 22 sweep the
+* interval and 23 to 29 drive the output into saturation. Cycles 30 to 35 hold x at 0.488 Vr, where the
+* output crosses zero, for the load stage's threshold. The sweep keeps steps of 0.092 Vr in three runs
+* (the ends and the middle of the interval), because a point reached by a larger step settles
+* differently, and over eleven points in steps of 0.184 Vr that moved the slope by 1e-4 and the swing
+* at fast by 5 mV. The neighbour's output is its Thevenin equivalent in the amplify phase: 2 kOhm and
+* 50 fF a side.
 vxvr xvr 0 pwl(
-+ 0 0  7.950u 0  7.955u -0.92  8.950u -0.92
-+ 8.955u -0.828  9.950u -0.828  9.955u -0.736  10.950u -0.736  10.955u -0.644  11.950u -0.644
-+ 11.955u -0.552  12.950u -0.552  12.955u -0.46  13.950u -0.46  13.955u -0.368  14.950u -0.368
-+ 14.955u -0.276  15.950u -0.276  15.955u -0.184  16.950u -0.184  16.955u -0.092  17.950u -0.092
-+ 17.955u 0  18.950u 0  18.955u 0.092  19.950u 0.092  19.955u 0.184  20.950u 0.184
-+ 20.955u 0.276  21.950u 0.276  21.955u 0.368  22.950u 0.368  22.955u 0.46  23.950u 0.46
-+ 23.955u 0.552  24.950u 0.552  24.955u 0.644  25.950u 0.644  25.955u 0.736  26.950u 0.736
-+ 26.955u 0.828  27.950u 0.828  27.955u 0.92  28.950u 0.92
-+ 28.955u 1.012  29.950u 1.012  29.955u -1.012  30.950u -1.012  30.955u 1.104  31.950u 1.104
-+ 31.955u -1.104  32.950u -1.104  32.955u 1.196  33.950u 1.196  33.955u -1.196  34.950u -1.196
-+ 34.955u 1.288  35.950u 1.288  35.955u -1.288)
++ 0 0  7.950u 0  7.955u -0.92  8.950u -0.92  8.955u -0.828  9.950u -0.828
++ 9.955u -0.736  10.950u -0.736  10.955u -0.644  11.950u -0.644  11.955u -0.276  12.950u -0.276
++ 12.955u -0.184  13.950u -0.184  13.955u -0.092  14.950u -0.092  14.955u 0  15.950u 0
++ 15.955u 0.092  16.950u 0.092  16.955u 0.184  17.950u 0.184  17.955u 0.276  18.950u 0.276
++ 18.955u 0.644  19.950u 0.644  19.955u 0.736  20.950u 0.736  20.955u 0.828  21.950u 0.828
++ 21.955u 0.92  22.950u 0.92  22.955u -1.012  23.950u -1.012  23.955u 1.104  24.950u 1.104
++ 24.955u -1.104  25.950u -1.104  25.955u 1.196  26.950u 1.196  26.955u -1.196  27.950u -1.196
++ 27.955u 1.288  28.950u 1.288  28.955u -1.288  29.950u -1.288  29.955u 0.488)
 bxp xp_src 0 v = {vdd/2} + ({vdd/2} * v(xvr) + v(fine)) / 2
 bxn xn_src 0 v = {vdd/2} - ({vdd/2} * v(xvr) + v(fine)) / 2
 rxp xp_src inp 2k
@@ -64,14 +66,19 @@ rxn xn_src inn 2k
 cxp inp 0 50f
 cxn inn 0 50f
 
-* THRESHOLD SEARCH
-* A bench-side state machine bisects the fine input over the first six cycles from the stage's own
-* decisions, then sets it 1 mV below and above the threshold found. It reads the decision through a
-* kit buffer, as the sequencer does.
-vstrobe strobe 0 pulse(0 {dvdd} 0.95u 1n 1n 20n 1u)
-vsearch search 0 pwl(0 {dvdd} 7.5u {dvdd} 7.501u 0)
-xdecbuf dec_buf dec dvdd 0 sg13g2_buf_1
-adin [strobe search dec_buf] [strobe_d search_d dec_d] to_logic
+* THRESHOLD SEARCHES
+* A bench-side state machine bisects the fine input from the comparators' own decisions. Over cycles 0 to
+* 7 it reads the stage's decision, bisects for six cycles and then sets the input 1 mV below and above
+* the threshold found. Over cycles 30 to 35 it reads the load stage's decision, which that comparator
+* takes on y as the stage leaves amplify, and bisects only. The strobe comes 200 ns into the next sample
+* phase, when both decisions of the cycle are held, so that the new input is sampled in the same cycle.
+* Icarus runs one instance a simulation, so one machine serves both searches, and a kit multiplexer
+* picks the decision it reads.
+vstrobe strobe 0 pulse(0 {dvdd} 1.45u 1n 1n 20n 1u)
+vsearch search 0 pwl(0 {dvdd} 7.95u {dvdd} 7.955u 0 30.95u 0 30.955u {dvdd})
+vpick pick 0 pwl(0 0 30.95u 0 30.955u {dvdd})
+xdecpick dec_pick dec dec_load pick dvdd 0 sg13g2_mux2_1
+adin [strobe search dec_pick] [strobe_d search_d dec_d] to_logic
 asearch [strobe_d search_d dec_d] [c7 c6 c5 c4 c3 c2 c1 c0] threshold_search
 adout [c7 c6 c5 c4 c3 c2 c1 c0] [f7 f6 f5 f4 f3 f2 f1 f0] to_level
 .model to_logic adc_bridge in_low={dvdd/2} in_high={dvdd/2} rise_delay=10p fall_delay=10p
@@ -92,7 +99,7 @@ save v(inp) v(inn) v(outp) v(outn) v(dec) v(dec_load)
 * ngspice lowers trtol from 7 to 1 once an XSPICE device is present, which doubled the time points here
 * although the search only reads one decision a cycle, so the default is restored
 set xtrtol=7
-tran 5n 37.25u 0 50n
+tran 5n 36.3u 0 50n
 rusage time accept rejected
 let x = v(inp) - v(inn)
 let y = v(outp) - v(outn)

@@ -17,11 +17,12 @@ set outputs [bits::column $table y]
 set swing_tolerance 2e-3
 
 # CYCLES
-# 0 to 7 search the threshold while the common-mode feedback settles, 8 to 28 sweep the interval in
-# steps of 0.092 Vr, 29 to 36 continue those steps on both sides to +-1.288 Vr
-set groups {threshold 0 7 interval 8 28 extended 29 36}
+# 0 to 7 search the stage's threshold while the common-mode feedback settles, 8 to 22 sweep the interval
+# in steps of 0.092 Vr over its ends and its middle, 23 to 29 continue on both sides to +-1.288 Vr, and
+# 30 to 35 search the load stage's threshold
+set groups {threshold 0 7 interval 8 22 extended 23 29 load 30 35}
 foreach {group first last} $groups {
-    foreach name {xs ys ds peaks} { set ${group}_$name {} }
+    foreach name {xs ys ds loads peaks} { set ${group}_$name {} }
     for {set j $first} {$j <= $last} {incr j} {
         set t [expr {$first_edge + $j * $period}]
         set amplify_start [expr {$t + $period / 2.0 + 20e-9}]
@@ -29,6 +30,9 @@ foreach {group first last} $groups {
         lappend ${group}_xs [bits::at $table x [expr {$amplify_start - 30e-9}]]
         lappend ${group}_ys [bits::at $table y [expr {$amplify_end - 10e-9}]]
         lappend ${group}_ds [expr {[bits::at $table v(dec) [expr {$t + 0.6 * $period}]] > $avdd / 2.0}]
+        if {$group eq "load"} {
+            lappend load_loads [expr {[bits::at $table v(dec_load) [expr {$t + 1.05 * $period}]] > $avdd / 2.0}]
+        }
         set peak 0.0
         foreach time $times value $outputs {
             if {$time >= $amplify_start && $time <= $amplify_end} { set peak [expr {max($peak, abs($value))}] }
@@ -63,6 +67,12 @@ set have_threshold [attempt threshold {
     dict set figures threshold_band_mv [format %.3f [expr {$band * 1e3}]]
 }]
 
+# The load stage's comparator reads y, which is its own input, so its threshold is referred to y.
+set have_load_threshold [attempt threshold_load {
+    set threshold_load [lindex [stage::threshold $load_ys $load_loads] 0]
+    dict set figures threshold_load_mv [format %.3f [expr {$threshold_load * 1e3}]]
+}]
+
 attempt swing {
     if {!$have_fit} { error "needs the fit of the interval" }
     lassign [stage::swing [concat $interval_xs $extended_xs] [concat $interval_ys $extended_ys] \
@@ -81,14 +91,21 @@ attempt swing {
     dict set figures swing_mv [format %.2f [expr {$swing * 1e3}]]
 }
 
+# In the loop each comparator reads the other stage's output, so the worse of the two thresholds sets the
+# share. The load stage is taken to have this stage's slope and offset.
 attempt escape_share {
-    if {!$have_fit || !$have_threshold} { error "needs the slope, the offset and the threshold" }
+    if {!$have_fit || !$have_threshold || !$have_load_threshold} {
+        error "needs the slope, the offset and both thresholds"
+    }
     set room [expr {(2.0 - $slope) * $vr / $slope}]
     if {$room <= 0.0} { error "slope [format %.4f $slope] leaves no room inside the fixed points" }
-    dict set figures escape_share [format %.4f [expr {abs($threshold + $offset / ($slope - 1.0)) / $room}]]
+    set shares [lmap value [list $threshold $threshold_load] {
+        expr {abs($value + $offset / ($slope - 1.0)) / $room}
+    }]
+    dict set figures escape_share [format %.4f [tcl::mathfunc::max {*}$shares]]
 }
 
-foreach name {slope swing_margin_mv swing_mv threshold_mv threshold_band_mv offset_mv escape_share} {
+foreach name {slope swing_margin_mv swing_mv threshold_mv threshold_band_mv threshold_load_mv offset_mv escape_share} {
     if {[dict exists $figures $name]} { puts "$name = [dict get $figures $name]" }
 }
 foreach line $missing { puts stderr "missing $line" }

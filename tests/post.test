@@ -318,32 +318,50 @@ test swing-one-point {1 mV on any one point moves the swing by one step of 63 mV
 } -result 1
 
 # POST
-# A stage.data table of the bench's 37 cycles for an ideal stage with slope k, clipped at +-0.9 V, whose
-# comparator decides high above threshold. The threshold cycles take the given fine inputs.
-proc stage_table {name threshold fine} {
+# A stage.data table of the bench's 36 cycles for an ideal stage with slope k, clipped at +-0.9 V, whose
+# comparator decides high above threshold. The load stage's comparator decides high when y at the end of
+# amplify lies above threshold_load and holds that decision for a period. The search cycles take the
+# given fine inputs, the load's as codes of 0.25 mV added to 0.488 Vr.
+proc stage_table {name threshold fine threshold_load load_codes} {
     set k 1.923
     set vr 0.6
     set inputs $fine
-    for {set i 0} {$i <= 20} {incr i} { lappend inputs [expr {(-0.92 + 0.092 * $i) * $vr}] }
-    foreach u {1.012 1.104 1.196 1.288} { lappend inputs [expr {$u * $vr}] [expr {-$u * $vr}] }
+    foreach u {-0.92 -0.828 -0.736 -0.644 -0.276 -0.184 -0.092 0 0.092 0.184 0.276 0.644 0.736 0.828 0.92} {
+        lappend inputs [expr {$u * $vr}]
+    }
+    foreach u {-1.012 1.104 -1.104 1.196 -1.196 1.288 -1.288} { lappend inputs [expr {$u * $vr}] }
+    foreach code $load_codes { lappend inputs [expr {0.488 * $vr + $code * 0.25e-3}] }
+    set last [expr {[llength $inputs] - 1}]
+    set outputs {}
+    foreach x $inputs {
+        set d [expr {$x > $threshold}]
+        lappend outputs [expr {min(0.9, max(-0.9, $k * $x - ($d ? 1 : -1) * ($k - 1) * $vr))}]
+    }
     set rows {}
-    for {set i 0} {$i <= 7450} {incr i} {
+    for {set i 0} {$i <= 7260} {incr i} {
         set t [expr {$i * 5e-9}]
         set j [expr {int(floor(($t - 0.25e-6) / 1e-6))}]
         set phase [expr {$t - 0.25e-6 - $j * 1e-6}]
-        set x [lindex $inputs [expr {max(0, min(36, $j))}]]
-        set d [expr {$x > $threshold}]
+        set x [lindex $inputs [expr {max(0, min($last, $j))}]]
         set y 0.0
         set dec 0.0
         if {$j >= 0 && $phase >= 0.5e-6} {
-            set y [expr {min(0.9, max(-0.9, $k * $x - ($d ? 1 : -1) * ($k - 1) * $vr))}]
-            set dec [expr {$d ? 1.2 : 0.0}]
+            set y [lindex $outputs [expr {min($last, $j)}]]
+            set dec [expr {$x > $threshold ? 1.2 : 0.0}]
         }
-        lappend rows "$t $x $y $dec"
+        set dec_load 0.0
+        if {$j >= 1 && [lindex $outputs [expr {min($last, $j - 1)}]] > $threshold_load} { set dec_load 1.2 }
+        lappend rows "$t $x $y $dec $dec_load"
     }
-    write_table $name "time x y v(dec)" $rows
+    write_table $name "time x y v(dec) v(dec_load)" $rows
     return [file dirname [file join $::scratch $name]]
 }
+
+# Search inputs of an ideal bisection: the stage's threshold at 1.75 mV and the load's at 4.93 mV on y,
+# where its inputs run from 9.25 mV down to 4.44 mV.
+set dut_fine {0.0 0.008 0.004 0.002 0.001 0.0015 0.00075 0.00275}
+set load_codes {0 -32 -16 -8 -12 -10}
+set room [expr {0.077 * 0.6 / 1.923}]
 
 proc run_post {folder} {
     set code [catch {exec env SIGNOFF_DIR=$folder SIGNOFF_VDD=1.2 tclsh [file join $::root benches stage_post.tcl] 2>@1} output]
@@ -352,21 +370,56 @@ proc run_post {folder} {
 
 test post-figures {an ideal stage gives every figure} -body {
     makeDirectory ideal
-    stage_table ideal/stage.data 0.00175 {0.0 0.008 0.004 0.002 0.001 0.0015 0.00075 0.00275}
+    stage_table ideal/stage.data 0.00175 $dut_fine 0.00493 $load_codes
     lassign [run_post [file join $::scratch ideal]] code output
     set names [regexp -all -inline -line {^\w+(?= = )} $output]
     regexp {slope = (\S+)} $output -> slope
     regexp {threshold_mv = (\S+)} $output -> threshold
+    list $code $names [near $slope 1.923 1e-4] $threshold
+} -result {0 {slope swing_margin_mv swing_mv threshold_mv threshold_band_mv threshold_load_mv offset_mv escape_share} 1 1.750}
+
+test post-load-threshold {the load's threshold is midway between its closest decisions on y} -body {
+    makeDirectory load
+    stage_table load/stage.data 0.00175 $dut_fine 0.00493 $load_codes
+    lassign [run_post [file join $::scratch load]] code output
+    regexp {threshold_load_mv = (\S+)} $output -> threshold
+    set lowest_high [expr {1.923 * (0.488 * 0.6 - 8 * 0.25e-3) - 0.923 * 0.6}]
+    set highest_low [expr {1.923 * (0.488 * 0.6 - 10 * 0.25e-3) - 0.923 * 0.6}]
+    near $threshold [expr {($lowest_high + $highest_low) / 2 * 1e3}] 1e-3
+} -result 1
+
+test post-escape-load {the load's threshold sets the escape share when it is the worse} -body {
+    makeDirectory worse_load
+    stage_table worse_load/stage.data 0.00175 $dut_fine 0.00493 $load_codes
+    lassign [run_post [file join $::scratch worse_load]] code output
+    regexp {threshold_load_mv = (\S+)} $output -> threshold
     regexp {escape_share = (\S+)} $output -> escape
-    list $code $names [near $slope 1.923 1e-4] $threshold [near $escape [expr {1.75e-3 / (0.077 * 0.6 / 1.923)}] 2e-4]
-} -result {0 {slope swing_margin_mv swing_mv threshold_mv threshold_band_mv offset_mv escape_share} 1 1.750 1}
+    near $escape [expr {$threshold * 1e-3 / $room}] 2e-4
+} -result 1
+
+test post-escape-stage {the stage's threshold sets the escape share when it is the worse} -body {
+    makeDirectory worse_stage
+    stage_table worse_stage/stage.data 0.00175 $dut_fine -0.0005 {0 -32 -16 -24 -20 -22}
+    lassign [run_post [file join $::scratch worse_stage]] code output
+    regexp {threshold_load_mv = (\S+)} $output -> threshold
+    regexp {escape_share = (\S+)} $output -> escape
+    list [expr {abs($threshold) < 1.75}] [near $escape [expr {1.75e-3 / $room}] 2e-4]
+} -result {1 1}
 
 test post-one-decision {a threshold search with one decision leaves the other figures printed and fails} -body {
     makeDirectory above
-    stage_table above/stage.data -0.05 {0.0 -0.008 -0.012 -0.014 -0.015 -0.0155 -0.01675 -0.01475}
+    stage_table above/stage.data -0.05 {0.0 -0.008 -0.012 -0.014 -0.015 -0.0155 -0.01675 -0.01475} \
+        0.00493 $load_codes
     lassign [run_post [file join $::scratch above]] code output
     list $code [regexp -all -inline -line {^\w+(?= = )} $output] [regexp {missing threshold: .*one decision} $output]
-} -result {1 {slope swing_margin_mv swing_mv offset_mv} 1}
+} -result {1 {slope swing_margin_mv swing_mv threshold_load_mv offset_mv} 1}
+
+test post-load-one-decision {a load search with one decision leaves the stage's figures printed and fails} -body {
+    makeDirectory load_above
+    stage_table load_above/stage.data 0.00175 $dut_fine 0.05 {0 32 48 56 60 62}
+    lassign [run_post [file join $::scratch load_above]] code output
+    list $code [regexp -all -inline -line {^\w+(?= = )} $output] [regexp {missing threshold_load: .*one decision} $output]
+} -result {1 {slope swing_margin_mv swing_mv threshold_mv threshold_band_mv offset_mv} 1}
 
 test post-missing-table {a run folder without stage.data fails} -body {
     lindex [run_post [makeDirectory empty]] 0
