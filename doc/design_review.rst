@@ -24,7 +24,7 @@ or still fails, and the row stands in ``signoff/pending``.
      - k = 25/13 = 1.923 (Cf 13, Cs1 6, Cs2 6 units), room 21.6 mV at slow, OTA loop gain above 150.
      - ``stage`` bench prints ``escape_share``, the escape margin as a share of the room, and the
        comparator threshold. Its spread over the 24 mismatch samples at slow is a row of
-       ``make review``: on the extracted stage 20 samples give 0.005 to 0.384 and 4 stop in the
+       ``make review``: on the former extracted stage 20 samples give 0.005 to 0.384 and 4 stop in the
        simulator, so the three-sigma figure is not made (pending ``escape_share_slow``).
    * - R2
      - B's shorted outputs carried about 30 mV, so A's seeded residue could start beyond -Vr at slow.
@@ -205,49 +205,63 @@ or still fails, and the row stands in ``signoff/pending``.
      - Mismatch samples 4, 6, 11 and 22 of the stage bench at typical stop with "timestep too small",
        2 of the 3 Cf fault runs stop, and each of the 33 stage-bench runs costs 7 to 10 CPU minutes.
      - serious
-     - Not yet in the design. The proposed fix is a time-step limit inside the phase generator's
-       switching windows, set from the bench by breakpoints, with fewer cycles where no figure needs
-       them. The model bench already carries that limit.
-     - Pending ``slope_mismatch``, ``swing_mismatch`` and ``ci_time``. The ``model`` bench runs its
-       own stage simulation with the limit at every corner.
+     - The stage, settle and loop benches hold a PWL source on a node of its own whose breakpoints
+       keep the time step short in the phase generator's switching windows. The stage bench's sweep is
+       shorter (15 interval points, 7 extended points), which pays for the limit: 8.3 to 8.8 CPU
+       minutes a run against 9.9 to 10.2 for the limit alone, with the slope within 5e-5 and the swing
+       margin within 1.5 mV (``doc/failures.rst``).
+     - ``stage`` bench at every corner and its 24 mismatch samples at typical in CI
+       (``slope_mismatch``, ``swing_mismatch``), the Cf fault at every corner, and ``signoff/stage.toml``.
    * - D2
      - The swing margin at slow is 28.2 mV against 100 mV, because the OTA's output branches cannot
        follow its tail in a large step and the CMFB wiring is asymmetric.
      - serious
-     - Not yet in the design. Three attempts are recorded in ``doc/failures.rst``.
-     - Pending ``swing`` and ``crossings``. The ``model`` bench fits the swing limits at each corner.
+     - Tail 3 uA with 3.5 uA output branches at the same supply current, and the CMFB tracks mirrored
+       about ctl in the written wiring. Under mismatch at slow the margin follows the bias cell's
+       vbn mirror (XM7 against XM2), whose enlargement is not made yet.
+     - ``swing`` row at every corner (``stage`` bench). The wake-up at fast misses by one bit that the
+       sign check does not count (pending ``wakeup`` and ``function``), and the spread at slow is the
+       pending project row ``swing_mismatch_slow``.
    * - D3
      - One femtofarad on one latch node moves the comparator threshold by 7.8 mV, and the threshold is
        searched only against a static source.
      - serious
-     - Not yet in the design.
-     - Pending ``comparator_offset``. The ``model`` bench takes the threshold of the stage's own
-       search at each corner into the model's bit statistics.
+     - The ``stage`` bench also searches the threshold of the load stage's comparator, which reads the
+       extracted OTA's own output, and its escape share takes the worse of the two. Matched
+       capacitors on the integration nodes brought the sensitivity below 1 mV/fF but, with the wider
+       pair that timing at slow then needed, cut the swing margin at slow to 27.4 mV, so that
+       comparator is not landed (``doc/failures.rst``).
+     - ``stage`` bench prints ``threshold_mv`` and ``threshold_load_mv``. The ``model`` bench still
+       takes the threshold of the stage's own comparator. Pending ``comparator_offset``.
    * - D4
      - The landed wiring takes its tracks from the netlist, close to a general router.
      - style
-     - Not yet in the design. The written wiring plan is described in ``doc/failures.rst``.
-     - Pending ``stage_wiring``.
+     - The layout script draws the stage from a written plan: the rows and channels from the bottom
+       up, the tracks of every channel and the position of every trunk, with the comparator's nets
+       mirrored about its input pair and the CMFB's about ctl.
+     - ``signoff/stage.toml``: DRC, LVS, extraction and the stage bench; the layout fault
+       ``cf_line_short`` must fail LVS.
    * - D5
      - With the Cf fault the slope runs at typical and one more corner stop, so the fault gives no
        figure there.
      - serious
-     - Not yet in the design.
-     - Pending ``cf_unit_missing``.
+     - The step limit of D1 in the stage bench.
+     - Fault ``cf_unit_missing`` on ``spec:slope`` at every corner, extracted stage.
    * - D6
      - The escape share over 24 samples at slow stops in 4 samples and gives no three-sigma figure.
      - serious
-     - Not yet in the design.
-     - Pending ``escape_share_slow`` (``make review``).
+     - The step limit of D1, and the worse of the two comparators in the escape share.
+     - ``make review``, not rerun on the present stage (pending ``escape_share_slow``).
    * - D7
      - CI takes 64.7 minutes on 8 cores and 368.6 CPU minutes.
      - serious
      - The whole-circuit rows come first in the locked limits, so signoff starts the long single
-       runs first. Shorter stage benches are still to do.
-     - Pending ``ci_time``; the README gives each bench's CPU minutes.
+       runs first. The shorter stage sweep pays for the step limit but does not cut the total.
+     - Pending ``ci_time``; the README gives the CI run's time and each bench's CPU minutes.
    * - D8
      - The stops are the simulator's: PSP103 overflows in one Newton attempt and ngspice evaluates
        OSDI devices from that iterate in every retry.
      - tool
-     - No row is eased. A run that stops leaves its row pending.
-     - Pending ``convergence``.
+     - No row is eased. The step limit of D1 lowers the stops without ending them. The short
+       reproducer recorded earlier no longer stops with the present phase generator.
+     - Pending ``convergence``, whose reason starts with 'tool:'.

@@ -401,26 +401,24 @@ Attempts on the circuit:
    at slow (extracted, run sym_slow) then stopped in the simulator at 36.25 us, in its last extended point; the post run on the
    data up to there gives a margin of 111.2 mV (swing 731.0 mV, slope 1.9186).
 
-None of the three is in the landed design. With attempts 2 and 3 and the written wiring together, one
-run of every bench at the three corners on the extracted stage (signoff sim, runs v_all and v_loop) gave slopes of 1.9177
-and 1.9162 and margins of 288.2 and 213.6 mV at typical and fast, settle errors of 0.040 and 0.077 mV,
-divergence in 6 and 5 cycles and the first valid bit at 17.15 us at typical and slow. But the stage
-bench at slow stopped at 36.25 us, the settle bench at slow at 15.4 us and the loop bench at 107.3 us,
-the operating points of the divergence and power-down benches at slow failed, and the wake-up bench
-at fast gave its first valid bit at 24 us with 1.94 Mbit/s, because stage A's common mode settled
-only at edge 26 after the first enable. The stops are the open convergence failure picking other
-runs, but the wake-up at fast is a real regression whose cause was not looked into. The stage,
-wiring and options of the last whole CI run were therefore kept, and the swing at slow stays at
-28.2 mV.
+Attempts 2 and 3 were first held back. With them and the written wiring together, one run of every
+bench at the three corners on the extracted stage (signoff sim, runs v_all and v_loop) gave slopes of
+1.9177 and 1.9162 and margins of 288.2 and 213.6 mV at typical and fast, but the stage bench at slow
+stopped at 36.25 us, the settle bench at slow at 15.4 us and the loop bench at 107.3 us, the operating
+points of the divergence and power-down benches at slow failed, and the wake-up bench at fast gave its
+first valid bit at 24 us with 1.94 Mbit/s.
+
+Attempts 2 and 3 and the written wiring are now in the design. The stage and settle benches and the
+loop bench carry the step limit described below, and the power-down and divergence benches ramp their
+supplies from zero. The stage bench then gives margins of 288.9, 112.7 and 215.4 mV at typical, slow
+and fast (signoff sim, runs cut2). The wake-up at fast is described in its own entry below.
 
 Drawn stage: written wiring plan
 --------------------------------
 
 The capacitances below come from the extraction in `signoff run signoff/stage.toml` (run stage_drawn2)
 of that script. When the OTA's widths changed the script split the OTA's PMOS into two rows instead of
-three and stopped; the rows are now grouped by function. This wiring was drawn and signed off on its
-own configuration but is not in the landed design (see
-the swing at slow above). It replaced the channel-and-trunk scheme by a plan written into the layout script: the rows and channels
+three and stopped; the rows are now grouped by function. This wiring is the landed one. It replaced the channel-and-trunk scheme by a plan written into the layout script: the rows and channels
 from the bottom up, the tracks of every channel and the position of every trunk. Three things went
 wrong on the way.
 
@@ -564,3 +562,117 @@ The time-outs of the loop, wake-up, divergence and settle benches are now 90, 45
 (settle took 20 minutes at typical in that run). They bound a single run and judge no figure. In a
 later CI run of 10f0cea, not left to finish, the wake-up runs took 20 minutes each and gave their
 figures.
+
+Stage benches: a step limit in the switching windows
+----------------------------------------------------
+
+Mismatch samples 4, 6, 11 and 22 of the stage bench at typical and two of the three runs of the Cf
+fault stopped with "timestep too small", so those rows gave no figure. Every stop lies a few
+nanoseconds after a clock edge, where the phase generator switches. The stage and settle benches now
+hold a PWL source on a node of its own, loaded by 1 GOhm and connected to nothing else, whose
+breakpoints fall every 0.5 ns for 22 ns after each clock edge and every 1 ns from 55 to 80 ns after
+it. ngspice takes a time point at every breakpoint, so the step stays short while the phase generator
+switches. The phase generator stays transistors.
+
+Two details of the source matter:
+
+- It uses the PWL repeat (r=0) and repeats from 200 ns before each edge. ngspice sets no breakpoint
+  after the last point of a repeat, so a repeat that ended on an edge lost the first points of the
+  later windows. A short deck was used to check that every intended breakpoint is hit over the whole
+  run.
+- The settle bench has one source for each of its two clocks.
+
+The sweep was shortened at the same time. The interval now has 15 points in three runs of 0.092 Vr
+steps (the two ends and the middle), the extended points start at -1.012 Vr (+1.012 Vr never brackets
+the swing), and six cycles at the end search the load stage's comparator. A first cut with 11 points
+in 0.184 Vr steps cost 7.0 to 7.4 CPU minutes but moved the swing margin at fast by 5.4 mV, because a
+point reached by a larger step settles differently. The kept plan moves the slope by at most 5e-5
+and the swing margin by 0.7, 0.6 and 1.5 mV (runs unc and cut2 of signoff sim, extracted stage at the
+base of this change, seven to ten other runs on the machine):
+
+=========  =================  ================  ==================  ================
+corner     step limit, full   accepted/rejected step limit, cut     accepted/rejected
+=========  =================  ================  ==================  ================
+typical    9.85 min           38373 / 5011      8.31 min            37948 / 4973
+slow       10.04 min          38839 / 5096      8.76 min            38453 / 5075
+fast       10.17 min          39241 / 5707      8.62 min            38749 / 5660
+=========  =================  ================  ==================  ================
+
+The limit roughly doubles the accepted time points and lowers the rejected ones (22084 accepted and
+7785 rejected at typical without it, on the former stage), so the cut bench costs about what the bench
+without the limit did. The settle bench at slow with the limit ran to its end (0.0195 mV, about 24 CPU
+minutes), and the loop bench at typical, which stopped at 107.3 us without it, ran to its end with
+2.0 Mbit/s and 27.6 uA (43 minutes beside other runs).
+
+Icarus under d_cosim runs one instance of a compiled design in each simulation, so the one threshold
+search serves both comparators: a kit mux picks which decision it reads.
+
+The short reproducer of the Newton blow-up noted earlier (the phase generator alone with the stage
+bench's options at ss, 85 C, 1.08 V with wcs passives, which stopped at 2.25 us) was rerun with the
+present phase generator, the stage bench's clock and the cell bench's loads, with pd, hold and seed
+low: it ran to its end at 10.1 us in about 50 s of CPU time, so it no longer reproduces the stop.
+
+Power-down and divergence operating points at slow
+--------------------------------------------------
+
+With the rebalanced OTA and the written wiring, the power-down and divergence benches at slow failed
+their operating points: gmin stepping, true gmin stepping and source stepping all failed, and the
+extracted OTA's resistors reported voltages far beyond their range. Both benches now ramp their
+supplies from zero in the first 0.2 us, before the first clock edge, so the operating point is the
+trivial one at zero supply and the circuit powers up in the transient, as the wake-up and loop benches
+already did. They then gave 6.64 nA at slow and 137.1 nA at fast for power-down, and 6 cycles at
+typical and slow for divergence (signoff sim, runs ramp).
+
+Wake-up at fast: one bit against the sign check
+-----------------------------------------------
+
+With the rebalanced OTA the wake-up bench at fast gave 24.15 us and 1.9412 Mbit/s. The earlier reading
+that stage A's common mode settled late is wrong: read with its outputs shorted, it settles by edge 9
+or 10 and stays inside the 10 mV band. The first valid edge is 19. At edge 25 stage B's comparator
+decided 1 on a residue of -2.05 mV, 10 ns before the latch. Its threshold at fast is -3.75 mV, so the
+comparator decided as designed, but the bit check counts a bit only if it equals the sign of the
+residue, so that bit is not counted, the first settled bit moves to edge 26 and 33 of 34 bits count.
+
+Any residue between the threshold and zero is flagged the same way, so the outcome depends on which
+trajectory the seed gives. The smallest residues seen from the first valid edge on are 15.1 and
+28.0 mV at typical, 5.2 and 15.2 mV at slow and 2.05 and 10.0 mV at fast (first and second enable).
+The check was not eased. The wake-up and function rows at fast stay pending. A comparator with a
+smaller threshold, or a check that knows the comparator's threshold, is what would remove this.
+
+Swing at slow under mismatch follows the bias mirror
+----------------------------------------------------
+
+Four mismatch samples at slow on the rebalanced stage (signoff sim, run mm_slow) gave swing margins of
+76.7, 13.4 and 25.6 mV, and the fourth stopped at 23.3 us. The largest residue peak is the point near
+zero (0.62 V, with about 115 mV of overshoot), and in the poor samples the output slews about 15 %
+slower and is still coming down from its overshoot 490 ns into the phase.
+
+- The residue offset does not set it: sample 3 has 0.4 mV of offset and the worst margin.
+- The output branches (M5 and M6) matter little: sample 3's draws on them alone give 100.9 mV on the
+  nominal stage.
+- The bias current does. In the operating points the OTA's tail unit current is 10.6 % and 11.5 %
+  below nominal in samples 3 and 4. It follows the bias cell's vbn unit XM7 (1 um / 2 um) against the
+  vbn diode XM2, and to a lesser degree the vbp diode XM4. Cancelling only the XM2 and XM7 draws raised
+  sample 3 from 13.4 to 57.2 mV and sample 4 from 25.6 to 123.2 mV (hand runs).
+
+Larger XM7 and XM4 at the same W/L (for example 2 um / 4 um) cost no current and lie outside the drawn
+stage, but the longer devices shift the mirrored currents by a few percent, so the loop current,
+stability, the stage bench and the wake-up would all need rerunning. That change is not made yet.
+
+Comparator with matched integration capacitors
+----------------------------------------------
+
+Matched PMOS capacitors (6 um / 1 um, source, drain and body on avdd) on the StrongARM's integration
+nodes x1 and x2 made the threshold insensitive to wiring: with the drawn wiring taken from the
+extraction, 1 fF more on a latch node moved it by -0.55 mV at typical and -0.24 mV at slow, and 1 fF
+on an integration node by -0.89 and -0.58 mV. To decide in time at slow the input pair went from
+6 um to 24 um and the tail from 1 um to 4 um. The decision then came at 13.96 ns at slow, 2.25 ns
+before the amplify phase starts, and the comparator drew 0.52 uA at typical against 0.12 uA. The
+layout drew both kinds of device in one row each about a shared axis, the pair common-centroid, and
+the extracted latch nodes matched within 0.01 fF and the integration nodes within 0.29 fF.
+
+The stage bench on that extracted stage gave thresholds of -1.75, -0.75 and -2.75 mV, but a swing
+margin of only 27.4 mV at slow (215.3 and 209.3 mV at typical and fast). Each comparator's pair loads
+the other stage's OTA outputs, and four times the gate area there is the likely cause, which was not
+confirmed by a run. This comparator is not landed. A narrower pair, with the decision kept in time by
+other means, is the next attempt.

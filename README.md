@@ -30,122 +30,37 @@ It re-seeds after 12 equal decisions in a row, which only an escaped loop gives.
 ## Results
 
 Both stage positions of every transistor bench run the extracted layout of the drawn stage (Magic,
-capacitance only); the bias cell, the phase generator and the sequencer's kit buffers run from their
-schematics, and the stability bench takes the OTA from its schematic. The figures below come from
-one whole `.ci/run` on a clean clone of commit 98111d3, made on 2026-12-24, unless a note says
-otherwise. The rows marked model come from the real-number model fitted at that corner to the
-extracted stage; the logic rows come from Icarus and the flow.
+capacitance only). The last whole `.ci/run`, on a clean clone of commit d190661 with an empty HOME,
+was green: 85 tests passed, fraying_map ended SIGNOFF OPEN and stage SIGNOFF PASS. It took 88 minutes
+on 8 cores and 567 CPU minutes of user time (aim 30 minutes and 150 CPU minutes, pending `ci_time`).
+The stage bench costs about 8 to 9 CPU minutes a run (33 runs), the loop about 40, settle about 24 at
+slow, wake-up 10 to 20, the model bench 12 to 14 (6 runs), divergence about 5, the others under 2.
 
-| row | limit | typical | slow | fast |
-|---|---|---|---|---|
-| stage slope | 1.90 to 1.98 | 1.9173 | 1.9180 | 1.9145 |
-| stage slope, 24 samples at typical | 1.90 to 1.98 | 1.9163 to 1.9188 in 20 samples (1) | | |
-| swing margin, mV | at least 100 | 204.0 | 28.2 (unmet) | 340.6 |
-| swing margin, 24 samples at typical, mV | at least 100 | 189.5 to 283.9 in 20 samples (1) | | |
-| settle error, mV | at most 2 | 0.42 (2) | 0.50 (2) | 0.47 (2) |
-| divergence, cycles | at most 16 | 5 | 5 | 5 |
-| DM phase margin, deg | at least 60 | 78.9 | 87.0 | 73.6 |
-| CM phase margin, deg | at least 45 | 57.4 | 58.7 | 56.7 |
-| wake-up bit rate, Mbit/s (3) | at least 2.0 | 2.0 | 2.0 | 2.0 |
-| wake-up first valid bit, us (2, 3) | at most 20 | 17.15 | 17.15 | 17.15 |
-| stage B held in the seed cycle, mV (3) | at most 50 | 0.00 | 0.00 | 0.00 |
-| loop bit rate, Mbit/s | at least 2.0 | 2.0000 | | |
-| loop supply current, uA | at most 30 | 27.96 | | |
-| power-down current, nA | at most 200 | 10.9 | 6.3 | 142.2 |
-| model against the extracted stage, worst of 21 residues, mV | at most 3 | 0.070 | 0.663 | 0.127 |
-| model raw bias, 2^20 bits, % (stretch) | at most 1 | 0.023 | 0.142 | 0.029 |
-| model block entropy H_8/8, 2^20 bits (stretch) | at least 0.93 | 0.9619 | 0.9624 | 0.9612 |
-| sequencer bench failures | 0 | 0 | | |
-| sequencer outputs unknown after reset | 0 | 0 | | |
-| sequencer route violations | 0 | 0 | | |
-| sequencer setup slack, slow and fast, ns | at least 0 | 99.001 | | |
-| sequencer hold slack, slow and fast, ns | at least 0 | 0.206 | | |
+| row | limit | worst (corner) | range |
+|---|---|---|---|
+| stage slope | 1.90 to 1.98 | 1.9162 (fast) | 1.9162 to 1.9185 |
+| stage slope, 24 samples at typical | 1.90 to 1.98 | 1.9161 | 1.9161 to 1.9195, all 24 finish |
+| swing margin, mV | at least 100 | 112.7 (slow) | 112.7 to 288.86 |
+| swing margin, 24 samples at typical, mV | at least 100 | 221.55 | 221.55 to 303.87 |
+| settle error, mV | at most 2 | 0.0722 (fast) | 0.0195 to 0.0722 |
+| divergence, cycles | at most 16 | 6 | 5 to 6 |
+| DM / CM phase margin, deg | 60 / 45 | 78.7 / 59.2 (fast) | |
+| wake-up first valid bit, us | at most 20 | 24.15 (fast, unmet) | 17.15 at typical and slow |
+| wake-up bit rate, Mbit/s | at least 2.0 | 1.9412 (fast, unmet) | 2.0 at typical and slow |
+| stage B held in the seed cycle, mV | at most 50 | 0 | |
+| loop bit rate, Mbit/s / supply current, uA | 2.0 / 30 | 2.0 / 27.615 (typical) | |
+| power-down current, nA | at most 200 | 137.1 (fast) | 6.64 to 137.1 |
+| model against the extracted stage, mV | at most 3 | 0.16 (fast) | 0.037 to 0.16 |
+| model raw bias, % (stretch) | at most 1 | 0.616 (slow) | 0.297 to 0.616 |
+| model H_8/8 (stretch) | at least 0.93 | 0.9617 (fast) | |
+| sequencer failures, unknown outputs, route violations | 0 | 0 | |
+| setup / hold slack, ns | 0 | 99.001 / 0.206 | |
 
-(1) ngspice stopped with "timestep too small" in mismatch samples 4, 6, 11 and 22 of the stage bench.
-(2) The settle bench compares from the second cycle after the operating point; the first still
-carries the CMFB start-up (doc/failures.rst). The wake-up bench takes the first valid bit where every
-bit counts and stage A's common mode, read with its outputs shorted, lies within 10 mV of the band of
-its last eight readings (doc/failures.rst).
-(3) In the CI run of 98111d3 the three wake-up runs hit their 20-minute time-out and gave no figure
-(doc/failures.rst). Their time-out is now 45 minutes. These figures come from `signoff sim` of the
-wake-up bench at the three corners on the same circuits, with seven other runs sharing the machine
-as at the start of CI; each run took 19 to 20 minutes. A second `.ci/run` on a clean clone of
-commit 10f0cea, which was started late in the session and not left to finish, gave the same three
-figures at every corner from wake-up runs of 20 minutes each, inside the new time-out.
-
-The stops are a Newton attempt 3 to 15 ns after a clock edge in the phase generator that overflows
-the PSP103 model to NaN, which ngspice then carries into every retry (doc/failures.rst). They move
-with any change of rounding, so the same bench may run at one corner and stop at another.
-
-The divergence bench seeds both loops alike and sets the second loop's seeded residue 1 mV higher;
-their residues lie 10 mV apart in cycle 3 and their bits differ in cycle 5 at every corner. Over the
-20 mismatch samples that finished, the residue offset lies between -2.0 and +8.3 mV, the comparator
-threshold between -5.75 and +1.75 mV, and the escape share at typical is at most 0.35. The
-extracted stage alone (signoff/stage.toml, the same stage bench) gives the same slopes.
-
-In the loop bench at typical the core wakes up, is seeded and runs the map for 128 cycles after the
-first valid pair: all 256 bits count and avdd with ibias draws 27.96 uA. `make loop` prints those bits.
-
-CI took 95.5 minutes on 8 cores in the run of commit 98111d3 (564 CPU minutes of user time), against
-the specification's aim of 30 minutes and 150 CPU minutes, so CI time stays listed as pending
-(`ci_time`). The whole-circuit runs start first, together with the drawn stage's configuration, so
-eleven single-thread runs share the eight cores at the start and each takes about twice its time on
-an idle machine. Times a run in that CI run: the loop 40 minutes, settle 16 to 20, divergence 11 to
-12, the stage bench 9 to 11 (27 runs and 3 more for the Cf fault, 3 more in the stage
-configuration), the model bench 12 (3 runs and 3 more for the OTA fault, 12 to 14 CPU minutes each),
-power-down about 1, stability, the sequencer bench and the flow under 1 minute each (the flow uses
-two cores). The wake-up runs were stopped by their time-out at 20 minutes; under the same load they took 19 to
-20 minutes in a later run. The faults start once every row has run and take the last 28 minutes, the OTA fault's
-model runs the longest of them. Cheaper integration settings for the stage bench were tried and moved
-its swing figure (doc/failures.rst). `signoff run signoff/stage.toml` ran beside it and ended SIGNOFF
-PASS. The configuration fraying_map ended SIGNOFF FAIL in that run, only because of the wake-up
-time-outs: every other failing item was on the pending list.
-
-### Review and crossing runs
-
-These runs are outside CI and were made with `signoff sim` on the extracted stage, from the
-sources of commit 89fcf81. The circuits and benches are the same here; the sequencer has changed
-since only in its escape count (doc/failures.rst), and the escape runs were not repeated with it.
-
-`make review`:
-
-| run | corner | result |
-|---|---|---|
-| escape share, 24 mismatch samples | slow | 0.005 to 0.384 in 20 samples; samples 2, 10, 13 and 20 stop in the simulator, so the row (three sigma at most 0.5) gives no figure |
-| escape bench (kick past Vr at 26.3 us) | typical | valid drops at edge 32, bits count again 15.95 us after the kick, 2.0 Mbit/s |
-| escape bench | slow | valid drops at edge 32, bits count again 15.95 us after the kick, 2.0 Mbit/s |
-| wake-up after 1 ms of power-down | fast | first valid bit 17.15 us, 2.0 Mbit/s |
-
-`make crossings` (fast and hot at 1.08 V is `fast_hot_low`; ss transistors with bcs passives is
-`ss_bcs`, ff with wcs `ff_wcs`; `slow_hot` and `fast_cold` are the slow and fast transistor corners at
-the other temperature end):
-
-| bench | fast_hot_low | ss_bcs | ff_wcs | slow_hot | fast_cold |
-|---|---|---|---|---|---|
-| stage slope | 1.9133 | 1.9176 | 1.9152 | 1.9146 | 1.9184 |
-| stage swing margin, mV | 235.6 | 76.4 (unmet) | 334.7 | 71.5 (unmet) | 314.7 |
-| power-down current, nA | 128.0 | 6.3 | 142.9 | 10.5 | 16.0 |
-| settle error, mV | 0.45 | 0.59 | 0.25 | 1.45 | 0.20 |
-| DM / CM phase margin, deg | at least 73.7 / 50.1 over all five | | | | |
-| phase non-overlap, ns | 4.6 to 16.1 over all five (plan: 5 to 15) | | | | |
-
-Stability holds at every crossing. The swing margin misses wherever the transistors are slow, as it
-does at the slow corner, and the phase generator's non-overlap leaves the plan's range at fast and
-cold (4.6 ns) and at slow and hot (16.1 ns); its early phases lead by 2.1 to 5.8 ns and the race-free
-hold_b window is 502 to 505 ns. Settling stays within the 2 mV limit everywhere, with its least
-margin at slow and hot (1.45 mV).
-
-### Output stage and written wiring, not landed
-
-The swing at slow is lost in the OTA's output stage: its 3 uA output branches cannot follow the
-4 uA tail in a large step, so the residue overshoots by up to 117 mV, and the extracted CMFB wiring
-adds a common-mode error of about 70 mV. A 3 uA tail with 3.5 uA output branches, at the same supply
-current, gave a margin of 126.2 mV at slow on the extracted stage with the present wiring (signoff sim
-run sz_slow), and a layout script
-with the wiring written out per channel was drawn, DRC clean and LVS matched. With both, one run of
-every bench at the three corners on the extracted stage (runs v_all and v_loop) stopped in the simulator at slow and in the
-loop bench, and the wake-up at fast gave its first valid bit at 24 us. Neither change is in this
-landing. doc/failures.rst records the three attempts on the swing and the runs.
+The wake-up at fast misses by one bit: stage B's comparator decided 1 on a residue of -2.05 mV, which
+its -3.75 mV threshold makes correct, while the bit check asks for the residue's sign (doc/failures.rst).
+The faults cf_unit_missing, ota_output_current and discard_short were caught, and cf_line_short fails
+LVS. The rest of this file and the datasheet still quote the CI run of 98111d3 where they give
+figures of the model and the sequencer.
 
 ## Model and bit statistics
 
@@ -261,14 +176,23 @@ draws the wires. `make doc/stage_layout.png` renders doc/stage_layout.png.
 
 ![stage layout](doc/stage_layout.png)
 
-The transistors sit in rows of one kind, each with its well tap below it. Every terminal drops on
-Metal2 to its net's own Metal3 track in the channel under its row, and nets that reach several
-channels are joined by Metal4 trunks placed near their terminals. The summing nodes, outputs,
-inputs and the comparator's latch nodes keep two empty tracks on each side, and the summing nodes
-have their own trunks at the left edge, away from the others. This channel scheme assigns the
-tracks from the netlist, which is close to what a general router does; drawn wiring for the
-comparator core and the pairs is still to do and is listed.
+The transistors sit in rows of one kind, each with its well tap on the side of its terminals.
+Supply pads run into the tap on Metal1, and each tap reaches its rail, a 1 um Metal4 strap at the
+left edge, through a Metal3 stub. The wires follow one layer plan: Metal2 vertical from every
+terminal to its track, Metal3 horizontal tracks in the channels between rows, and Metal4 vertical
+trunks between channels. The script lists the rows and channels from the bottom up, the tracks of
+every channel in order and the position of every trunk, and stops if a terminal finds no track or a
+net reaches two channels without a trunk.
 
+- The comparator's NMOS row is flipped to face its PMOS row across one channel, and so is the
+  MDAC's. The upper row's drops land on a Metal3 strip above the tracks and continue on Metal4, so
+  they never meet the lower row's Metal2.
+- In the comparator's channel the pairs of the latch (o1 and o2, x1 and x2, o1b and o2b, dp and dn)
+  lie on neighbouring tracks with an avss shield on the outer side, and o1 and o2 are one track
+  apart. inp and inn leave on trunks 1 um either side of the input pair's axis.
+- The eight bottom-plate trunks of the array and the two summing-node trunks run at the left of
+  the rows, 1.5 um apart as groups. The OTA's xp and xn trunks are 1 um apart, and outp and outn
+  pass on each side of the gap between the two Miller capacitors.
 - The 52 MDAC units form four rows (p, n, p, n) of 13 between two rows of dummies, with a dummy
   at each end of every row (38 dummies, both plates on avss). The second row of each side is its
   first turned through 180 degrees, so Cf, Cs1 and Cs2 of each side share one centroid. The centre
@@ -276,28 +200,37 @@ comparator core and the pairs is still to do and is listed.
 - Top plates of a row are one TopMetal1 strip, and bottom plates are tied by Metal4 lines under
   the row, one per group.
 - The OTA input pair (XM1, XM2) and its loads (XM3, XM4) are interdigitated ABBAABBA, one finger
-  a unit.
+  a unit. The OTA's PMOS sit in three rows: the pair with its tail and the load reference, the
+  output sources with the CMFB switches, and the output short.
+- The CMFB's nets run mirrored about ctl (ap, rp, qp, ctl, qn, rn, an) in each of the OTA's
+  channels, so both sense capacitors see the same neighbours (1.8 and 2.2 fF from ap and an to ctl).
 - The comparator is placed as a mirror image about the middle of its input pair, so that each latch
   node has its twin on the other side. The input pair is interdigitated T A B | A B T, where T is
   half of the tail.
 
 The LVS schematic, build/netlist/stage_lvs.spice, is the three leaf netlists and spice/stage.spice.
-The estimated wire loads have left spice/stage.spice. The figures below are from `signoff extract`
-of the committed script.
+The estimated wire loads have left spice/stage.spice. The figures below are from
+`signoff run signoff/stage.toml` in the CI run of d190661 (DRC, LVS, the extraction, the stage bench at
+each corner and the cf_line_short fault). Capacitances are the extracted wiring alone.
 
 | figure | value |
 |---|---|
-| size | 78.9 um x 236.5 um (18644 um2) |
+| size | 86.2 um x 194.2 um (16740 um2) |
 | DRC (kit deck, density and antenna rules not run) | no errors |
 | LVS (Magic and netgen) | match |
-| extracted capacitance of sump, sumn (estimate was 5 fF) | 53.2 fF, 54.2 fF, 16.2 fF of it between them |
-| extracted capacitance of outp, outn (estimate was 15 fF) | 48.5 fF, 44.2 fF |
-| extracted wiring capacitance, whole stage | 1.62 pF |
+| sump, sumn (estimate was 5 fF) | 55.0 fF, 51.5 fF, 16.3 fF of it between them |
+| sump, sumn to avss | 12.2 fF, 10.3 fF |
+| outp, outn (estimate was 15 fF) | 49.6 fF, 45.7 fF |
+| comparator latch nodes o1, o2 | 22.18 and 22.15 fF, 6.34 and 6.44 fF of it to avss, 3.33 fF between them |
+| comparator nodes x1, x2 | 9.72 and 9.62 fF, 2.66 and 2.65 fF to avss, 1.45 fF between them |
+| whole stage | 1.32 pF |
 
-The comparator limits the drawn stage. Its latch nodes carry only a few femtofarads of their own,
-and in the comparator's cell bench at typical an extra 1 fF on one latch node alone moves its
-threshold by -7.8 mV. Over the wiring variants tried, the extracted threshold ranged from -24 mV to
-+14 mV.
+The comparator limits the drawn stage. Its latch nodes carry only a few femtofarads of their own, and
+in the comparator's cell bench at typical an extra 1 fF on one latch node alone moves its threshold by
+-7.8 mV. The latch nodes carry the same capacitance within 0.1 fF, and the extracted thresholds are
+-2.75, -1.25 and -3.75 mV at typical, slow and fast. Matched capacitors on the integration nodes
+brought the sensitivity below 1 mV/fF, but the wider pair that the timing at slow then needed cost
+the swing at slow, so that comparator is not landed (doc/failures.rst).
 
 ## Ports
 
