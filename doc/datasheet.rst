@@ -72,12 +72,11 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives
 Electrical characteristics
 --------------------------
 
-Every figure below except the wake-up rows (note 1) comes from one whole ``.ci/run`` of commit
-98111d3 on a clean clone (2026-12-24). Both stage positions of every transistor bench simulate the
-extracted layout of the drawn stage (Magic, capacitance only). The bias cell, the phase generator and
-the kit buffers around the sequencer run from their schematics, and the stability bench takes the
-OTA from its schematic. Figures marked model come from the real-number model fitted at that corner
-to the extracted stage.
+Every figure below comes from one whole ``.ci/run`` of commit d190661 on a clean clone
+(2026-12-24). Both stage positions of every transistor bench simulate the extracted layout of the
+drawn stage (Magic, capacitance only). The bias cell, the phase generator and the kit buffers around
+the sequencer run from their schematics, and the stability bench takes the OTA from its schematic.
+Figures marked model come from the real-number model fitted at that corner to the extracted stage.
 
 .. list-table::
    :header-rows: 1
@@ -97,7 +96,7 @@ to the extracted stage.
      - loop, whole circuit
    * - Analog supply current (supply_current)
      - <= 30 uA
-     - 27.96
+     - 27.615
      -
      -
      - loop, avdd pin and ibias
@@ -105,91 +104,91 @@ to the extracted stage.
      - >= 2.0 Mbit/s
      - 2.0
      - 2.0
-     - 2.0
-     - wakeup, whole circuit (1)
+     - 1.9412 (1)
+     - wakeup, whole circuit
    * - First valid bit after enable (wakeup)
      - <= 20 us
      - 17.15
      - 17.15
-     - 17.15
-     - wakeup, whole circuit (1, 2)
+     - 24.15 (1)
+     - wakeup, whole circuit (2)
    * - Stage B residue in the seed cycle (seed_hold_b)
      - <= 50 mV
      - 0.00
      - 0.00
      - 0.00
-     - wakeup, whole circuit (1)
+     - wakeup, whole circuit
    * - Cycles until runs 1 mV apart differ (divergence)
      - <= 16
-     - 5
-     - 5
+     - 6
+     - 6
      - 5
      - divergence, whole circuit
    * - Settle error, 500 ns amplify phase (settle)
      - <= 2 mV
-     - 0.42
-     - 0.50
-     - 0.47
+     - 0.0433
+     - 0.0195
+     - 0.0722
      - settle, extracted stage
    * - Residue slope (slope)
      - 1.90 to 1.98
-     - 1.9173
-     - 1.9180
-     - 1.9145
+     - 1.9176
+     - 1.9185
+     - 1.9162
      - stage, extracted stage
    * - Residue slope, 24 samples (slope_mismatch)
      - 1.90 to 1.98
-     - 1.9163 to 1.9188 in 20 (3)
+     - 1.9161 to 1.9195
      -
      -
      - stage, extracted stage
    * - Swing margin (swing)
      - >= 100 mV
-     - 204.0
-     - 28.2 (4)
-     - 340.6
+     - 288.86
+     - 112.70
+     - 215.42
      - stage, extracted stage
    * - Swing margin, 24 samples (swing_mismatch)
      - >= 100 mV
-     - 189.5 to 283.9 in 20 (3)
+     - 221.55 to 303.87
      -
      -
      - stage, extracted stage
    * - DM phase margin (stability_dm)
      - >= 60 deg
-     - 78.9
-     - 87.0
-     - 73.6
+     - 83.5
+     - 90.4
+     - 78.7
      - stability, OTA schematic
    * - CM phase margin (stability_cm)
      - >= 45 deg
-     - 57.4
-     - 58.7
-     - 56.7
+     - 61.6
+     - 64.3
+     - 59.2
      - stability, OTA schematic
    * - Power-down current (powerdown_current)
      - <= 200 nA
-     - 10.9
-     - 6.3
-     - 142.2
+     - 11.0
+     - 6.64
+     - 137.1
      - powerdown, whole circuit
    * - Model against stage, worst of 21 (model_agreement)
      - <= 3 mV
-     - 0.070
-     - 0.663
-     - 0.127
+     - 0.091
+     - 0.037
+     - 0.160
      - model, extracted stage and model
    * - Raw bias, 2^20 bits (raw_bias, stretch)
      - <= 1 %
-     - 0.023
-     - 0.142
-     - 0.029
+     - 0.328
+     - 0.616
+     - 0.297
      - model
    * - Block entropy H_8/8 (block_entropy, stretch)
      - >= 0.93
-     - 0.9619
+     - 0.9622
      - 0.9624
-     - 0.9612
+     - 0.9617
      - model
    * - Sequencer bench failures (sequencer_bench)
      - 0
@@ -222,13 +221,10 @@ to the extracted stage.
      -
      - flow, OpenSTA
 
-(1) The wake-up runs of that CI run hit their time-out. These figures come from ``signoff sim`` of
-the wake-up bench at each corner on the same circuits, not from a whole CI run. (2) The first valid
-bit is the first after which every bit counts and stage A's common mode lies within 10 mV of its
-final band.
-(3) ngspice stopped with "timestep too small" in samples 4, 6, 11 and 22, so the row gives no
-verdict. The range covers the 20 samples that finished. (4) Unmet: at slow the OTA's output branches
-cannot follow its tail in a large step (``doc/failures.rst``).
+(1) Unmet. One bit at edge 25 is not counted: stage B's comparator decided 1 on a residue of -2.05 mV,
+which its threshold of -3.75 mV at fast makes correct, while the bit check asks for the residue's
+sign (``doc/failures.rst``). (2) The first valid bit is the first after which every bit counts and
+stage A's common mode lies within 10 mV of its final band.
 
 Wake-up and power-down
 ----------------------
@@ -261,7 +257,8 @@ first valid pair captured                      18
 
    Residues of both stages, valid and seed in the wake-up bench at typical: enable from a cold
    supply at 2.1 us, power-down at 36.1 us, enable again at 46.1 us. Extracted stage, from
-   ``signoff sim`` of the wake-up bench (``make plots``) on the circuits of commit 98111d3.
+   the wake-up bench in the CI run of commit d190661 (``make plots`` draws the same from a run of its
+   own).
 
 Bit statistics
 --------------
@@ -277,23 +274,24 @@ the fitted map and that estimated noise give, not a measurement of silicon.
 ================================================  ===========  ===========  ===========
 figure (model, 2^20 bits, noise an estimate)      typical      slow         fast
 ================================================  ===========  ===========  ===========
-raw bias, % (stretch row: at most 1)              0.023        0.142        0.029
-block entropy H_8/8 (stretch row: at least 0.93)  0.9619       0.9624       0.9612
-noise estimate, uV rms                            386.8        320.3        475.3
+raw bias, % (stretch row: at most 1)              0.328        0.616        0.297
+block entropy H_8/8 (stretch row: at least 0.93)  0.9622       0.9624       0.9617
+noise estimate, uV rms                            391.4        326.0        477.3
 re-seeds                                          0            0            0
 ================================================  ===========  ===========  ===========
 
-The bias is small although the comparator threshold is 1.25 to 2.75 mV, because the residue offset
-moves the map's fixed points the same way, and what counts is t + offset/(k-1), within 0.5 mV of zero
-at every corner. The block entropy per bit falls towards the map's entropy rate log2(k) = 0.94 as the
-block grows. Both model stages share one fitted stage, so the spread of threshold and offset under
-mismatch is not in these figures.
+The bias stays below 1 % although the comparator threshold is 1.25 to 3.75 mV, because the residue
+offset partly cancels it: what counts is t + offset/(k-1), which lies at +0.91, +1.47 and +0.95 mV at
+typical, slow and fast. The block entropy per bit falls towards the map's entropy rate
+log2(k) = 0.94 as the block grows. Both model stages share one fitted stage with the threshold of its
+own comparator, so the load comparator's threshold and the spread of threshold and offset under
+mismatch are not in these figures.
 
 .. figure:: transfer.png
 
    Residue after one amplify phase of the extracted stage and of the fitted model on the 21 compared
-   inputs at typical, and their difference (worst 0.070 mV). From the model bench in the CI run of
-   commit 98111d3 (``make plots`` draws the same from a run of its own).
+   inputs at typical, and their difference (worst 0.091 mV). From the model bench in the CI run of
+   commit d190661 (``make plots`` draws the same from a run of its own).
 
 The measurement (``scripts/bitstats.py``) reports the bias, the autocorrelation at lags 1 to 8 and
 the block entropy H_n/n for n up to 8. ``make bits CORNER=typical`` writes the model's bits as a raw
@@ -303,13 +301,14 @@ Layout
 ------
 
 One stage is drawn by ``scripts/layout/stage.py`` and both stage positions of every bench simulate
-its extraction (Magic, capacitance only). The 52 MDAC units form four rows in common centroid between
-rows of dummies, the OTA pair and its loads are interdigitated, and the comparator is mirrored about
-the middle of its input pair.
+its extraction (Magic, capacitance only). The script draws the wires from a written plan of rows,
+channel tracks and trunks. The 52 MDAC units form four rows in common centroid between rows of
+dummies, the OTA pair and its loads are interdigitated, the CMFB's tracks are mirrored about ctl, and
+the comparator is mirrored about the middle of its input pair.
 
 .. figure:: stage_layout.png
 
-   Drawn stage, 78.9 um x 236.5 um, rendered by ``make doc/stage_layout.png`` from the committed
+   Drawn stage, 86.2 um x 194.2 um, rendered by ``make doc/stage_layout.png`` from the committed
    script.
 
 Open items
@@ -317,18 +316,17 @@ Open items
 
 The following items are open and stand in ``signoff/pending``, which CI prints:
 
-- Stage slope and swing margin under mismatch: ngspice stops with "timestep too small" in 4 of the 24
-  mismatch samples at typical (samples 4, 6, 11 and 22), so neither row gives a verdict. The stops are
-  a Newton attempt in the phase generator that overflows the PSP103 model (``convergence``).
-- Swing margin at slow: 28.2 mV against 100 mV. Three attempts on the OTA's output stage are recorded
-  in ``doc/failures.rst``, and none is in this design yet.
-- The Cf unit fault gives no figure at two corners, because its runs stop in the simulator.
-- The wiring of the drawn stage still follows a channel-and-trunk scheme taken from the netlist, and
-  the comparator's threshold moves by about 8 mV for 1 fF of imbalance on a latch node.
+- First valid bit and bit rate after wake-up at fast: 24.15 us and 1.9412 Mbit/s, one bit short of
+  the sign check, note 1 above.
+- The comparator's threshold moves by about 8 mV for 1 fF of imbalance on a latch node. Matched
+  capacitors on its integration nodes fixed that but, with the wider pair that the timing then
+  needed, cut the swing at slow, so they are not in this design.
+- Swing margin at slow under mismatch: 3 of 4 samples give 13.4 to 76.7 mV, set by the bias cell's
+  vbn mirror.
 - A planted fault that breaks the map and must fail the function rows is not built.
-- At the crossings of the ranges the swing margin misses with slow transistors at 85 C (71.5 mV) and
-  with bcs passives at -40 C (76.4 mV), and the phase generator's non-overlap spans 4.6 to 16.1 ns
-  against the plan's 5 to 15 ns.
-- The escape share over 24 mismatch samples at slow gives no three-sigma figure, because 4 samples
-  stop.
-- CI takes longer than its aim of 30 minutes on 8 cores.
+- ngspice stops some runs in a Newton overflow of the PSP103 model (``convergence``). A time-step
+  limit in the benches lets the CI runs finish.
+- The crossings of the ranges and the escape share over 24 samples at slow were not rerun on this
+  design.
+- CI takes 88 minutes and 567 CPU minutes on 8 cores against its aim of 30 minutes and 150 CPU
+  minutes.

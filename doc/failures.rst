@@ -590,19 +590,22 @@ point reached by a larger step settles differently. The kept plan moves the slop
 and the swing margin by 0.7, 0.6 and 1.5 mV (runs unc and cut2 of signoff sim, extracted stage at the
 base of this change, seven to ten other runs on the machine):
 
-=========  =================  ================  ==================  ================
-corner     step limit, full   accepted/rejected step limit, cut     accepted/rejected
-=========  =================  ================  ==================  ================
-typical    9.85 min           38373 / 5011      8.31 min            37948 / 4973
-slow       10.04 min          38839 / 5096      8.76 min            38453 / 5075
-fast       10.17 min          39241 / 5707      8.62 min            38749 / 5660
-=========  =================  ================  ==================  ================
+=========  ==========================  ==========================
+corner     step limit, full sweep      step limit, cut sweep
+=========  ==========================  ==========================
+typical    9.85 min, 38373 / 5011      8.31 min, 37948 / 4973
+slow       10.04 min, 38839 / 5096     8.76 min, 38453 / 5075
+fast       10.17 min, 39241 / 5707     8.62 min, 38749 / 5660
+=========  ==========================  ==========================
+
+Each cell gives the CPU minutes of the analysis and the accepted and rejected time points.
 
 The limit roughly doubles the accepted time points and lowers the rejected ones (22084 accepted and
 7785 rejected at typical without it, on the former stage), so the cut bench costs about what the bench
 without the limit did. The settle bench at slow with the limit ran to its end (0.0195 mV, about 24 CPU
-minutes), and the loop bench at typical, which stopped at 107.3 us without it, ran to its end with
-2.0 Mbit/s and 27.6 uA (43 minutes beside other runs).
+minutes, signoff sim run settle_slow), and the loop bench at typical, which stopped at 107.3 us
+without it (run base_loop_typical), ran to its end with 2.0 Mbit/s and 27.6 uA (run lim_loop_typical,
+43 minutes beside other runs). All of these are on the extracted stage.
 
 Icarus under d_cosim runs one instance of a compiled design in each simulation, so the one threshold
 search serves both comparators: a kit mux picks which decision it reads.
@@ -621,12 +624,14 @@ extracted OTA's resistors reported voltages far beyond their range. Both benches
 supplies from zero in the first 0.2 us, before the first clock edge, so the operating point is the
 trivial one at zero supply and the circuit powers up in the transient, as the wake-up and loop benches
 already did. They then gave 6.64 nA at slow and 137.1 nA at fast for power-down, and 6 cycles at
-typical and slow for divergence (signoff sim, runs ramp).
+typical and slow for divergence (signoff sim, runs ramp, extracted stage). The failing operating
+points are runs base_powerdown_slow and base_divergence_slow.
 
 Wake-up at fast: one bit against the sign check
 -----------------------------------------------
 
-With the rebalanced OTA the wake-up bench at fast gave 24.15 us and 1.9412 Mbit/s. The earlier reading
+With the rebalanced OTA the wake-up bench at fast gave 24.15 us and 1.9412 Mbit/s (signoff sim run
+wk_fast, extracted stage, and the same in the CI run of d190661). The earlier reading
 that stage A's common mode settled late is wrong: read with its outputs shorted, it settles by edge 9
 or 10 and stays inside the 10 mV band. The first valid edge is 19. At edge 25 stage B's comparator
 decided 1 on a residue of -2.05 mV, 10 ns before the latch. Its threshold at fast is -3.75 mV, so the
@@ -642,18 +647,19 @@ smaller threshold, or a check that knows the comparator's threshold, is what wou
 Swing at slow under mismatch follows the bias mirror
 ----------------------------------------------------
 
-Four mismatch samples at slow on the rebalanced stage (signoff sim, run mm_slow) gave swing margins of
+Four mismatch samples at slow on the rebalanced extracted stage (signoff sim, run mm_slow) gave swing margins of
 76.7, 13.4 and 25.6 mV, and the fourth stopped at 23.3 us. The largest residue peak is the point near
 zero (0.62 V, with about 115 mV of overshoot), and in the poor samples the output slews about 15 %
 slower and is still coming down from its overshoot 490 ns into the phase.
 
 - The residue offset does not set it: sample 3 has 0.4 mV of offset and the worst margin.
 - The output branches (M5 and M6) matter little: sample 3's draws on them alone give 100.9 mV on the
-  nominal stage.
+  nominal stage (hand run exp_nom_m56).
 - The bias current does. In the operating points the OTA's tail unit current is 10.6 % and 11.5 %
   below nominal in samples 3 and 4. It follows the bias cell's vbn unit XM7 (1 um / 2 um) against the
   vbn diode XM2, and to a lesser degree the vbp diode XM4. Cancelling only the XM2 and XM7 draws raised
-  sample 3 from 13.4 to 57.2 mV and sample 4 from 25.6 to 123.2 mV (hand runs).
+  sample 3 from 13.4 to 57.2 mV and sample 4 from 25.6 to 123.2 mV (hand runs exp_s3_nobias and
+  exp_s4_nobias of the stage bench, extracted stage).
 
 Larger XM7 and XM4 at the same W/L (for example 2 um / 4 um) cost no current and lie outside the drawn
 stage, but the longer devices shift the mirrored currents by a few percent, so the loop current,
@@ -663,15 +669,17 @@ Comparator with matched integration capacitors
 ----------------------------------------------
 
 Matched PMOS capacitors (6 um / 1 um, source, drain and body on avdd) on the StrongARM's integration
-nodes x1 and x2 made the threshold insensitive to wiring: with the drawn wiring taken from the
-extraction, 1 fF more on a latch node moved it by -0.55 mV at typical and -0.24 mV at slow, and 1 fF
+nodes x1 and x2 made the threshold insensitive to wiring. In the comparator's cell bench (signoff sim
+runs cmp_typical and cmp_slow, schematic with the drawn wiring's capacitances from the extraction
+added), 1 fF more on a latch node moved it by -0.55 mV at typical and -0.24 mV at slow, and 1 fF
 on an integration node by -0.89 and -0.58 mV. To decide in time at slow the input pair went from
 6 um to 24 um and the tail from 1 um to 4 um. The decision then came at 13.96 ns at slow, 2.25 ns
 before the amplify phase starts, and the comparator drew 0.52 uA at typical against 0.12 uA. The
 layout drew both kinds of device in one row each about a shared axis, the pair common-centroid, and
 the extracted latch nodes matched within 0.01 fF and the integration nodes within 0.29 fF.
 
-The stage bench on that extracted stage gave thresholds of -1.75, -0.75 and -2.75 mV, but a swing
+The stage bench on that extracted stage (signoff sim of signoff/stage.toml, runs stage_typical,
+stage_slow and stage_fast) gave thresholds of -1.75, -0.75 and -2.75 mV, but a swing
 margin of only 27.4 mV at slow (215.3 and 209.3 mV at typical and fast). Each comparator's pair loads
 the other stage's OTA outputs, and four times the gate area there is the likely cause, which was not
 confirmed by a run. This comparator is not landed. A narrower pair, with the decision kept in time by

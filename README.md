@@ -29,38 +29,110 @@ It re-seeds after 12 equal decisions in a row, which only an escaped loop gives.
 
 ## Results
 
-Both stage positions of every transistor bench run the extracted layout of the drawn stage (Magic,
-capacitance only). The last whole `.ci/run`, on a clean clone of commit d190661 with an empty HOME,
-was green: 85 tests passed, fraying_map ended SIGNOFF OPEN and stage SIGNOFF PASS. It took 88 minutes
-on 8 cores and 567 CPU minutes of user time (aim 30 minutes and 150 CPU minutes, pending `ci_time`).
-The stage bench costs about 8 to 9 CPU minutes a run (33 runs), the loop about 40, settle about 24 at
-slow, wake-up 10 to 20, the model bench 12 to 14 (6 runs), divergence about 5, the others under 2.
+The transistor rows simulate the extracted layout of the drawn stage in both stage positions (Magic,
+capacitance only), with the bias cell, the phase generator and the kit buffers from their schematics
+(signoff reports these rows as "met on the schematic" because those cells have no layout). The
+stability bench takes the OTA from its schematic. Rows marked model come from the real-number model
+fitted at that corner to the extracted stage, and the logic rows come from Icarus and the flow. Every
+figure below is from one whole `.ci/run` on a clean clone of commit d190661 with an empty HOME, made
+on 2026-12-24, unless a note names another run.
 
-| row | limit | worst (corner) | range |
-|---|---|---|---|
-| stage slope | 1.90 to 1.98 | 1.9162 (fast) | 1.9162 to 1.9185 |
-| stage slope, 24 samples at typical | 1.90 to 1.98 | 1.9161 | 1.9161 to 1.9195, all 24 finish |
-| swing margin, mV | at least 100 | 112.7 (slow) | 112.7 to 288.86 |
-| swing margin, 24 samples at typical, mV | at least 100 | 221.55 | 221.55 to 303.87 |
-| settle error, mV | at most 2 | 0.0722 (fast) | 0.0195 to 0.0722 |
-| divergence, cycles | at most 16 | 6 | 5 to 6 |
-| DM / CM phase margin, deg | 60 / 45 | 78.7 / 59.2 (fast) | |
-| wake-up first valid bit, us | at most 20 | 24.15 (fast, unmet) | 17.15 at typical and slow |
-| wake-up bit rate, Mbit/s | at least 2.0 | 1.9412 (fast, unmet) | 2.0 at typical and slow |
-| stage B held in the seed cycle, mV | at most 50 | 0 | |
-| loop bit rate, Mbit/s / supply current, uA | 2.0 / 30 | 2.0 / 27.615 (typical) | |
-| power-down current, nA | at most 200 | 137.1 (fast) | 6.64 to 137.1 |
-| model against the extracted stage, mV | at most 3 | 0.16 (fast) | 0.037 to 0.16 |
-| model raw bias, % (stretch) | at most 1 | 0.616 (slow) | 0.297 to 0.616 |
-| model H_8/8 (stretch) | at least 0.93 | 0.9617 (fast) | |
-| sequencer failures, unknown outputs, route violations | 0 | 0 | |
-| setup / hold slack, ns | 0 | 99.001 / 0.206 | |
+| row | limit | source | typical | slow | fast |
+|---|---|---|---|---|---|
+| stage slope | 1.90 to 1.98 | extracted | 1.9176 | 1.9185 | 1.9162 |
+| stage slope, 24 samples at typical | 1.90 to 1.98 | extracted | 1.9161 to 1.9195, all 24 finish | | |
+| swing margin, mV | at least 100 | extracted | 288.86 | 112.70 | 215.42 |
+| swing margin, 24 samples at typical, mV | at least 100 | extracted | 221.55 to 303.87 | | |
+| settle error, mV | at most 2 | extracted | 0.0433 | 0.0195 | 0.0722 |
+| divergence, cycles | at most 16 | extracted | 6 | 6 | 5 |
+| DM phase margin, deg | at least 60 | OTA schematic | 83.5 | 90.4 | 78.7 |
+| CM phase margin, deg | at least 45 | OTA schematic | 61.6 | 64.3 | 59.2 |
+| wake-up bit rate, Mbit/s | at least 2.0 | extracted | 2.0 | 2.0 | 1.9412 (unmet) |
+| wake-up first valid bit, us | at most 20 | extracted | 17.15 | 17.15 | 24.15 (unmet) |
+| stage B held in the seed cycle, mV | at most 50 | extracted | 0.00 | 0.00 | 0.00 |
+| loop bit rate, Mbit/s | at least 2.0 | extracted | 2.0000 | | |
+| loop supply current, uA | at most 30 | extracted | 27.615 | | |
+| power-down current, nA | at most 200 | extracted | 11.0 | 6.64 | 137.1 |
+| model against the extracted stage, worst of 21 residues, mV | at most 3 | model | 0.091 | 0.037 | 0.160 |
+| model raw bias, 2^20 bits, % (stretch) | at most 1 | model | 0.328 | 0.616 | 0.297 |
+| model block entropy H_8/8, 2^20 bits (stretch) | at least 0.93 | model | 0.9622 | 0.9624 | 0.9617 |
+| sequencer bench failures | 0 | logic | 0 | | |
+| sequencer outputs unknown after reset | 0 | logic | 0 | | |
+| sequencer route violations | 0 | flow | 0 | | |
+| sequencer setup slack, slow and fast, ns | at least 0 | flow | 99.001 | | |
+| sequencer hold slack, slow and fast, ns | at least 0 | flow | 0.206 | | |
 
-The wake-up at fast misses by one bit: stage B's comparator decided 1 on a residue of -2.05 mV, which
-its -3.75 mV threshold makes correct, while the bit check asks for the residue's sign (doc/failures.rst).
-The faults cf_unit_missing, ota_output_current and discard_short were caught, and cf_line_short fails
-LVS. The rest of this file and the datasheet still quote the CI run of 98111d3 where they give
-figures of the model and the sequencer.
+The wake-up at fast misses by one bit. At edge 25 stage B's comparator decided 1 on a residue of
+-2.05 mV, which its threshold of -3.75 mV at fast makes a correct decision, while the bit check counts
+a bit only if it equals the sign of the residue. The check is not eased, and both rows stay pending
+(doc/failures.rst).
+
+Over the 24 mismatch samples at typical the comparator threshold lies between -7.25 and +0.75 mV, the
+load stage's comparator between -5.27 and +2.33 mV, the residue offset between -3.3 and +14.6 mV, and
+the escape share, which takes the worse comparator, between 0.060 and 0.543. The nominal stage gives
+thresholds of -2.75, -1.25 and -3.75 mV (own) and -1.98, +0.30 and -3.60 mV (load) at typical, slow
+and fast, and escape shares of 0.065, 0.131 and 0.038. The drawn stage's own configuration
+(signoff/stage.toml, the same stage bench) gives the same slopes and ended SIGNOFF PASS.
+
+In the loop bench at typical the core wakes up, is seeded and runs the map for 128 cycles after the
+first valid pair: all 256 bits count and avdd with ibias draws 27.615 uA. `make loop` prints those bits.
+
+The planted faults were all caught in the same run. cf_unit_missing reads slopes of 1.9917, 1.9932
+and 1.9897 at typical, slow and fast (limit 1.98), ota_output_current gives residue errors of 142.3,
+108.7 and 67.7 mV (limit 3), discard_short gives 74 sequencer failures, and cf_line_short fails LVS.
+
+### CI time
+
+The `.ci/run` on a clean clone of d190661 took 88 minutes on 8 cores and 567 CPU minutes of user
+time, against the specification's aim of 30 minutes and 150 CPU minutes, so `ci_time` stays pending.
+It stays inside CI's 120-minute limit. The whole-circuit runs start first, together with the drawn
+stage's configuration, so eleven single-thread runs share the eight cores at the start and each takes
+about twice its idle time. Wall minutes of one run in that CI run: the loop 41, settle 24 to 26,
+wake-up 18 to 19, the stage bench 11 to 12 (10.3 CPU minutes of analysis on average over its 27 runs,
+with 3 more runs for the Cf fault and 3 in the stage configuration), divergence about 10, the model
+bench about 9 of transient at each corner (3 runs and 3 more for the OTA fault), power-down about 1,
+and stability, the sequencer bench and the flow under 1 minute each. The faults start once every row
+has run. The step limit lets the stage, settle and loop benches finish, and the stage bench's shorter
+sweep pays for the limit without cutting the total (doc/failures.rst).
+
+### Review and crossing runs
+
+These runs are outside CI and were made with `signoff sim` on the former extracted stage (the OTA
+with a 4 uA tail and 3 uA output branches, the channel-and-trunk wiring), from the sources of commit
+89fcf81. They were not repeated on the present stage, apart from the stage bench at two crossings
+noted at the end.
+
+`make review`:
+
+| run | corner | result |
+|---|---|---|
+| escape share, 24 mismatch samples | slow | 0.005 to 0.384 in 20 samples; samples 2, 10, 13 and 20 stop in the simulator, so the row (three sigma at most 0.5) gives no figure |
+| escape bench (kick past Vr at 26.3 us) | typical | valid drops at edge 32, bits count again 15.95 us after the kick, 2.0 Mbit/s |
+| escape bench | slow | valid drops at edge 32, bits count again 15.95 us after the kick, 2.0 Mbit/s |
+| wake-up after 1 ms of power-down | fast | first valid bit 17.15 us, 2.0 Mbit/s |
+
+`make crossings` (fast and hot at 1.08 V is `fast_hot_low`; ss transistors with bcs passives is
+`ss_bcs`, ff with wcs `ff_wcs`; `slow_hot` and `fast_cold` are the slow and fast transistor corners at
+the other temperature end):
+
+| bench | fast_hot_low | ss_bcs | ff_wcs | slow_hot | fast_cold |
+|---|---|---|---|---|---|
+| stage slope | 1.9133 | 1.9176 | 1.9152 | 1.9146 | 1.9184 |
+| stage swing margin, mV | 235.6 | 76.4 (unmet) | 334.7 | 71.5 (unmet) | 314.7 |
+| power-down current, nA | 128.0 | 6.3 | 142.9 | 10.5 | 16.0 |
+| settle error, mV | 0.45 | 0.59 | 0.25 | 1.45 | 0.20 |
+| DM / CM phase margin, deg | at least 73.7 / 50.1 over all five | | | | |
+| phase non-overlap, ns | 4.6 to 16.1 over all five (plan: 5 to 15) | | | | |
+
+Stability holds at every crossing. The swing margin misses wherever the transistors are slow, as it
+does at the slow corner, and the phase generator's non-overlap leaves the plan's range at fast and
+cold (4.6 ns) and at slow and hot (16.1 ns); its early phases lead by 2.1 to 5.8 ns and the race-free
+hold_b window is 502 to 505 ns. Settling stays within the 2 mV limit everywhere, with its least
+margin at slow and hot (1.45 mV).
+
+On the present stage, `signoff sim` of the stage bench on the crossings configuration (extracted
+stage, before the step limit) gave a swing margin of 147.1 mV with ss transistors and bcs passives,
+and stopped in the simulator at 32.8 us at slow_hot.
 
 ## Model and bit statistics
 
@@ -94,32 +166,34 @@ a node of its own, loaded by 1 GOhm, with a point every 0.5 ns up to 22 ns after
 every 1 ns from 55 to 80 ns. It is a simulator control outside the IP, and the phase generator stays
 transistors.
 
-Fitted parameters and figures from the model bench in the CI run of 98111d3 (extracted stage, model):
+Fitted parameters and figures from the model bench in the CI run of d190661 (extracted stage, model):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| slope k | 1.91735 | 1.91853 | 1.91451 |
-| DAC step (k-1)*Vr, mV | 564.2 | 507.2 | 621.0 |
-| residue offset, mV | 1.950 | 1.577 | 2.393 |
-| comparator threshold, mV | -2.25 | -1.25 | -2.75 |
-| clip levels, mV | +1025.4 / -1178.2 | +997.7 / -1047.8 | +1149.8 / -1285.6 |
-| noise estimate, uV rms (kT/C, OTA) | 386.8 (223.1, 315.9) | 320.3 (185.1, 261.4) | 475.3 (261.2, 397.1) |
-| residue error, worst of 21, mV (limit 3) | 0.070 | 0.663 | 0.127 |
-| raw bias, % (stretch, at most 1) | 0.023 | 0.142 | 0.029 |
-| H_8/8, bit/bit (stretch, at least 0.93) | 0.9619 | 0.9624 | 0.9612 |
+| slope k | 1.91770 | 1.91856 | 1.91624 |
+| DAC step (k-1)*Vr, mV | 564.4 | 507.3 | 621.8 |
+| residue offset, mV | 3.355 | 2.499 | 4.309 |
+| comparator threshold, mV | -2.75 | -1.25 | -3.75 |
+| clip levels, mV | +1168.8 / -1158.1 | +1062.1 / -1049.5 | +1267.9 / -1258.9 |
+| noise estimate, uV rms (kT/C, OTA) | 391.4 (220.9, 323.1) | 326.0 (183.3, 269.6) | 477.3 (258.3, 401.4) |
+| residue error, worst of 21, mV (limit 3) | 0.091 | 0.037 | 0.160 |
+| raw bias, % (stretch, at most 1) | 0.328 | 0.616 | 0.297 |
+| H_8/8, bit/bit (stretch, at least 0.93) | 0.9622 | 0.9624 | 0.9617 |
 | re-seeds in 2^20 bits | 0 | 0 | 0 |
-| CPU seconds, stage transient | 715 | 740 | 729 |
+| CPU seconds, stage transient | 554 | 579 | 564 |
 
-Both stretch rows are met at every corner. The bias stays small although the threshold is 1.25 to
-2.75 mV, because the residue offset shifts the map's fixed points the same way: what counts is
-t + offset/(k-1), which lies within 0.5 mV of zero at every corner. H_n/n falls towards the map's
-entropy rate log2(k) = 0.94 bit per bit as n grows, so H_8/8 lies just above it. Both stages of the model share the fitted stage, so the spread of the
-threshold and offset under mismatch (D3 and D6 of the design review) is not in these figures.
+Both stretch rows are met at every corner. The bias stays below 1 % although the threshold is 1.25
+to 3.75 mV, because the residue offset partly cancels it: what counts is t + offset/(k-1), which lies
+at +0.91, +1.47 and +0.95 mV at typical, slow and fast. H_n/n falls
+towards the map's entropy rate log2(k) = 0.94 bit per bit as n grows, so H_8/8 lies just above it.
+Both stages of the model share the fitted stage and take the threshold of the stage's own
+comparator, so the load comparator's threshold and the spread of threshold and offset under mismatch
+(D3 and D6 of the design review) are not in these figures.
 
-The planted fault `ota_output_current` draws the OTA's output current sources at a third of their
-width. The stage then slews too slowly near the ends of the interval, and the residue error reads
-81.3, 76.6 and 26.7 mV at typical, slow and fast in the same CI run, so the fault is caught at every
-corner.
+The planted fault `ota_output_current` draws the OTA's output current sources at two sevenths of
+their width. The stage then slews too slowly near the ends of the interval, and the residue error
+reads 142.3, 108.7 and 67.7 mV at typical, slow and fast in the same CI run, so the fault is caught at
+every corner.
 
 `make bits CORNER=slow` writes the 2^20 bits of one corner to `build/bits/slow.bin`, packed MSB
 first, the raw binary form that standard statistical test suites read.
@@ -160,7 +234,7 @@ fast libraries, then times the routed netlist with its extracted parasitics in O
 at a time, with 5 % early and late derates and the clear arcs of the en synchroniser. It counts the
 detailed router's violations from its report and checks them against the route log.
 
-Figures from the CI run of 98111d3: the sequencer bench reports 0 failures and the reset test 0
+Figures from the CI run of d190661: the sequencer bench reports 0 failures and the reset test 0
 unknown outputs; with the planted fault `discard_short` (7 discarded cycles instead of 8) the bench
 reports 74 failures.
 The flow routes the sequencer with 0 violations, and the worst slack is 99.001 ns in setup and
