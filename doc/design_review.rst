@@ -245,7 +245,9 @@ or still fails, and the row stands in ``signoff/pending``.
      - With the Cf fault the slope runs at typical and one more corner stop, so the fault gives no
        figure there.
      - serious
-     - The step limit of D1 in the stage bench.
+     - The step limit of D1 in the stage bench. The fault patch empties the missing units' positions
+       in the layout script's written array pattern too, so the faulty layout matches the faulty
+       schematic in LVS (``doc/failures.rst``).
      - Fault ``cf_unit_missing`` on ``spec:slope`` at every corner, extracted stage.
    * - D6
      - The escape share over 24 samples at slow stops in 4 samples and gives no three-sigma figure.

@@ -684,3 +684,17 @@ margin of only 27.4 mV at slow (215.3 and 209.3 mV at typical and fast). Each co
 the other stage's OTA outputs, and four times the gate area there is the likely cause, which was not
 confirmed by a run. This comparator is not landed. A narrower pair, with the decision kept in time by
 other means, is the next attempt.
+
+Cf fault did not match its own layout
+-------------------------------------
+
+The Cf unit fault removes one Cf unit a side from the MDAC schematic. With the written array pattern
+the layout script filled the position of the missing unit with a dummy that kept its top plate on the
+summing node, so with the patch applied LVS failed (17 MIM devices in the layout against 15 in the
+schematic, sump and sumn unmatched), and the fault's slope came from a layout that was not the faulty
+schematic. The pattern now lists both rows of a side, "-" leaves a position empty, and the script stops
+unless the pattern holds exactly the schematic's units. The fault patch empties the centre unit of each
+side's first row in the pattern as well. Without the patch the script draws the same geometry as before
+(a KLayout XOR of the two GDS files is empty on all 29 layers). With it, `make netlists layout` passes
+and LVS matches, and the layout fault cf_line_short still fails LVS (`signoff run signoff/stage.toml
+--only lvs` on patched clones).

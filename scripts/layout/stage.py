@@ -292,16 +292,16 @@ def draw_cap_row(drawing, name, devices):
 
 # MDAC ARRAY
 # Rows from the bottom: one dummy row, four active rows (p, n, p, n) and one dummy row, with a dummy at each end
-# of every active row. The second row of each side is its first turned through 180 degrees, so each group of a
-# side is centred on that side's two rows. Alternating p and n gives each summing-node strip one dummy strip and
-# three strips of the other side as neighbours.
-ACTIVE_PATTERN = "FAFBFA*BFAFBF"   # F Cf, A Cs1, B Cs2, * centre unit
+# of every active row. The second row of each side is its first turned through 180 degrees, with the seed unit
+# in the centre, so each group of a side is centred on that side's two rows. Alternating p and n gives each
+# summing-node strip one dummy strip and three strips of the other side as neighbours. The pattern must hold
+# exactly the units of the schematic.
+ACTIVE_PATTERN = ("FAFBFAFBFAFBF", "FBFAFBSAFBFAF")   # F Cf, A Cs1, B Cs2, S seed, - no unit
 LINE_Y = {"avss": -0.35, "cf": 0.20, "sum": 0.75, "cs1": 1.30, "cs2": 1.85, "seed": 2.40}
 
 
 def array_rows():
-    first = ACTIVE_PATTERN.replace("*", "F")
-    turned = ACTIVE_PATTERN[::-1].replace("*", "S")
+    first, turned = ACTIVE_PATTERN
     return [("p", first), ("n", first), ("p", turned), ("n", turned)]
 
 
@@ -355,11 +355,11 @@ def draw_array(drawing, devices):
         dummy(r, 0, True)
         dummy(r, columns - 1, True)
         for position, letter in enumerate(pattern):
-            group = code[letter]
-            # a group with fewer units than the pattern leaves its last positions as dummies
-            if used[(group, side)] >= len(groups[(group, side)]):
-                dummy(r, position + 1, False)
+            if letter == "-":
                 continue
+            group = code[letter]
+            if used[(group, side)] >= len(groups[(group, side)]):
+                raise SystemExit("the array pattern has more %s units on side %s than the schematic" % (group, side))
             name = groups[(group, side)][used[(group, side)]]
             used[(group, side)] += 1
             x = column_x(position + 1)
