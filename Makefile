@@ -23,15 +23,28 @@ build/netlist/%.spice: xschem/%.sch
 # The LVS schematic is the stage without its estimated wire loads, with the three leaf cells in the same file
 layout: build/gds/stage.gds build/netlist/stage_lvs.spice
 
-build/gds/stage.gds: scripts/layout/stage.py spice/stage.spice build/netlist/ota.spice build/netlist/mdac.spice build/netlist/comparator.spice
-	$(PYTHON_EXE) scripts/layout/stage.py $@
+# The kit's PCell library writes and deletes one fixed file in the temporary folder when it is imported, so
+# two builds that start together (sign-off builds its faults side by side) each get a folder of their own.
+LAYOUT_SOURCES := scripts/layout/stage.py spice/stage.spice build/netlist/ota.spice build/netlist/mdac.spice build/netlist/comparator.spice
+define draw
+	@mkdir -p build/tmp
+	scratch=$$(mktemp -d -p build/tmp layout.XXXXXX) && TMPDIR=$$PWD/$$scratch $(PYTHON_EXE) scripts/layout/stage.py $(1); \
+	status=$$?; rm -rf $$scratch; exit $$status
+endef
+
+build/gds/stage.gds: $(LAYOUT_SOURCES)
+	$(call draw,$@)
+
+# three builds at once, for the test of the temporary folders
+build/test/stage_%.gds: $(LAYOUT_SOURCES)
+	$(call draw,$@)
 
 build/netlist/stage_lvs.spice: spice/stage.spice build/netlist/ota.spice build/netlist/mdac.spice build/netlist/comparator.spice
 	cat build/netlist/ota.spice build/netlist/mdac.spice build/netlist/comparator.spice > $@
 	grep -v -i '^cw' spice/stage.spice >> $@
 
 doc/stage_layout.png: scripts/layout/stage.py build/gds/stage.gds
-	$(PYTHON_EXE) scripts/layout/stage.py build/gds/stage.gds --png $@
+	$(call draw,build/gds/stage.gds --png $@)
 
 # SEQUENCER
 rtl: build/rtl/sequencer.vvp build/rtl/threshold_search.vvp
