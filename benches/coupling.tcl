@@ -2,12 +2,21 @@
 # Run by sign-off with the netlist in $SIGNOFF_NETLIST, or by hand: tclsh benches/coupling.tcl NETLIST
 
 namespace eval coupling {
-    # Each differential net and its partner in the other half. Every net not listed is its own mirror.
+    # Each differential net and its partner in the other half, held to the allowance.
     variable pairs {
-        sump sumn  outp outn  inp inn  dp dn
+        sump sumn  outp outn  inp inn  dp dn  dec xcmp_decb
         xota_xp xota_xn  xota_zp xota_zn  xota_ap xota_an  xota_rp xota_rn  xota_qp xota_qn
-        xcmp_o1 xcmp_o2  xcmp_x1 xcmp_x2  xcmp_o1b xcmp_o2b  xcmp_dp_s xcmp_dn_s
+        xcmp_o1 xcmp_o2  xcmp_x1 xcmp_x2  xcmp_o1b xcmp_o2b  xcmp_dp_s xcmp_dn_s  xcmp_dec_s xcmp_decb_s
         xmdac_cfp xmdac_cfn  xmdac_cs1p xmdac_cs1n  xmdac_cs2p xmdac_cs2n  xmdac_seedp xmdac_seedn
+    }
+
+    # Logic nets that swap with the halves but are not held themselves. The p side's Cs1 goes to avdd on
+    # upb and to avss on down, the n side's to avdd on downb and to avss on up, and the seed units likewise
+    # on their seed phases. The up and down gates differ (the seed forces up), so their inner nodes cannot
+    # mirror exactly. Every other net is its own mirror.
+    variable swapped {
+        xmdac_up xmdac_down  xmdac_upb xmdac_downb  xmdac_up_pd xmdac_down_s1
+        xmdac_seed_smp xmdac_seed_amp  xmdac_seed_smpb xmdac_seed_ampb  xmdac_seed_s1 xmdac_seed_s2
     }
     variable latch {xcmp_o1 xcmp_o2}
 
@@ -56,7 +65,8 @@ namespace eval coupling {
 
     proc mirror {net} {
         variable pairs
-        foreach {p n} $pairs {
+        variable swapped
+        foreach {p n} [concat $pairs $swapped] {
             if {$net eq $p} { return $n }
             if {$net eq $n} { return $p }
         }

@@ -7,6 +7,7 @@ source [file join $root benches coupling.tcl]
 
 # The cases hold three pairs only.
 set coupling::pairs {sump sumn outp outn xcmp_o1 xcmp_o2}
+set coupling::swapped {}
 
 proc near {a b tolerance} { expr {abs($a - $b) <= $tolerance} }
 
