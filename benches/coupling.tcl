@@ -15,7 +15,7 @@ namespace eval coupling {
     # on their seed phases. The up and down gates differ (the seed forces up), so their inner nodes cannot
     # mirror exactly. Every other net is its own mirror.
     variable swapped {
-        xmdac_up xmdac_down  xmdac_upb xmdac_downb  xmdac_up_pd xmdac_down_s1
+        xmdac_up xmdac_down  xmdac_upb xmdac_downb  xmdac_up_pu xmdac_down_s1  xmdac_up_pd xmdac_down_s2
         xmdac_seed_smp xmdac_seed_amp  xmdac_seed_smpb xmdac_seed_ampb  xmdac_seed_s1 xmdac_seed_s2
     }
     variable latch {xcmp_o1 xcmp_o2}
