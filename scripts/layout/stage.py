@@ -33,7 +33,7 @@ M3_TEXT = (30, 25)
 # PITCHES (um)
 GATE_COLUMN = 0.65
 FOOTPRINT_GAP = 0.25     # between the footprints of two devices of one row
-AXIS_GAP = 2.6           # keeps drops clear of the twists on the axis
+AXIS_GAP = 7.0           # keeps drops clear of the twists and leaves lanes for trunks on the axis
 ROW_GAP = 1.2            # between two rows that share no channel
 TRACK_PITCH = 0.5
 CHANNEL_MARGIN = 0.7
@@ -51,13 +51,15 @@ PORTS = ("avdd avss inp inn outp outn vbp vbn vcm_in vcm_out smp smpb smpe amp a
 
 # MIRROR
 # Nets of the p half and their partners in the n half; every other net is its own image. The MDAC's up and down
-# logic and its seed logic differ in topology, so their internal nets pair only by position.
+# logic and its seed logic differ in topology, so their internal nets pair by position, each with the node that
+# lies beside the same decision input.
 PAIRS = ("sump/sumn outn/outp inp/inn dp/dn dec/xcmp_decb "
          "xota_xp/xota_xn xota_zp/xota_zn xota_ap/xota_an xota_rp/xota_rn xota_qp/xota_qn "
          "xcmp_o1/xcmp_o2 xcmp_x1/xcmp_x2 xcmp_o1b/xcmp_o2b xcmp_dp_s/xcmp_dn_s xcmp_dec_s/xcmp_decb_s "
          "xmdac_cfp/xmdac_cfn xmdac_cs1p/xmdac_cs1n xmdac_cs2p/xmdac_cs2n xmdac_seedp/xmdac_seedn "
          "xmdac_up/xmdac_down xmdac_upb/xmdac_downb xmdac_seed_smp/xmdac_seed_amp "
-         "xmdac_seed_smpb/xmdac_seed_ampb xmdac_seed_s1/xmdac_seed_s2").split()
+         "xmdac_seed_smpb/xmdac_seed_ampb xmdac_seed_s1/xmdac_seed_s2 xmdac_up_pu/xmdac_down_s1 "
+         "xmdac_up_pd/xmdac_down_s2").split()
 MIRROR = {}
 for pair in PAIRS:
     left, right = pair.split("/")
@@ -317,6 +319,8 @@ def partners(devices, block, token):
     """Parses one entry of a row: A/B exact mirror images, A~B images by position only, =A split in two."""
     if token.startswith("="):
         return halves(devices[block + "." + token[1:]])
+    swap = token.endswith("!")
+    token = token.rstrip("!")
     exact = "/" in token
     names = token.split("/" if exact else "~")
     left, right = (devices[block + "." + n] for n in names)
@@ -328,6 +332,8 @@ def partners(devices, block, token):
         if right["nets"][:3] not in (image, swapped):
             raise SystemExit("%s is not the mirror image of %s" % tuple(names[::-1]))
         right = dict(right, nets=image + right["nets"][3:])
+    if swap:
+        left, right = (dict(d, nets=[d["nets"][2], d["nets"][1], d["nets"][0]] + d["nets"][3:]) for d in (left, right))
     return left, right
 
 
@@ -339,7 +345,7 @@ def draw_transistor_row(drawing, name, block, entries, kind, supply, devices):
         raise SystemExit("row %s has more than one device on the axis" % name)
     edge = -AXIS_GAP / 2
     if centred:
-        edge = -draw_centred_mos(row, devices[block + "." + centred[0]], supply) - FOOTPRINT_GAP
+        edge = min(edge, -draw_centred_mos(row, devices[block + "." + centred[0]], supply) - FOOTPRINT_GAP)
     for token in reversed([t for t in tokens if not t.startswith("^")]):
         left, right = partners(devices, block, token)
         width = mos_pcell(drawing, left)[1].width()
@@ -562,25 +568,26 @@ def draw_array_half(drawing, devices, row):
 # FLOORPLAN
 # Rows from the bottom up. Each row lists the devices of its left half from the outer end to the axis, each with
 # its partner on the right: A/B mirror images, A~B images by position only (the MDAC's up and down logic and its
-# seed logic), =A one device split in two halves, ^A one single-finger device across the axis.
+# seed logic), =A one device split in two halves, ^A one single-finger device across the axis. A trailing !
+# turns source and drain round, so that the comparator's decision faces an output rather than an internal node.
 ROWS = {
     "cmp_n": ("xcmp", "nmos", "XMQ3/XMQ7 XMQ4/XMQ8 XMDP3/XMDN3 XMDP4/XMDN4 XMB1N/XMB2N XMRO1/XMRO2 "
                       "XMRX1/XMRX2 XMLN1/XMLN2 =XMSTN"),
     "cmp_p": ("xcmp", "pmos", "XMQ1/XMQ5 XMQ2/XMQ6 XMDP1/XMDN1 XMDP2/XMDN2 XMB1P/XMB2P XMLP1/XMLP2 "
                       "XMINP/XMINN =XMTAIL =XMSTP"),
-    "mdac_n0": ("xmdac", "nmos", "XMLU8/XMLD8 XMLU6~XMLD6 XMLU5~XMLD5 XMLU4~XMLD4 XMDDP/XMDUN XMLS6/XMLA6 "
+    "mdac_n0": ("xmdac", "nmos", "XMLU8/XMLD8 XMLU6~XMLD6 XMLU5~XMLD5 XMLU4~XMLD4! XMDDP/XMDUN XMLS6/XMLA6 "
                                  "XMLS4~XMLA4 XMLS3/XMLA3 XMSAP/XMSSN =XMNSHS"),
     "mdac_p0": ("xmdac", "pmos", "XMLU7/XMLD7 XMLU3~XMLD3 XMLU2~XMLD2 XMLU1/XMLD1 XMDUP/XMDDN XMLS5/XMLA5 "
                                  "XMLS2/XMLA2 XMLS1~XMLA1 XMSSP/XMSAN =XMPSHS"),
     "mdac_n1": ("xmdac", "nmos", "XMNFBP/XMNFBN XMNSBP/XMNSBN XMNSAP/XMNSAN XMNSFP/XMNSFN ^XMNCS2"),
     "mdac_p1": ("xmdac", "pmos", "XMPFBP/XMPFBN XMPSBP/XMPSBN XMPSAP/XMPSAN XMPSFP/XMPSFN ^XMPCS2"),
-    "ota_n0": ("xota", "nmos", "XM5/XM6 XM3/XM4 =XM10 =XM9 ^XS9"),
-    "ota_n1": ("xota", "nmos", "XSp1n/XSn1n XSp2n/XSn2n XSp3n/XSn3n XSp4n/XSn4n XSp5n/XSn5n XSp6n/XSn6n "
-                               "=XS7n ^XS8n"),
+    "ota_n0": ("xota", "nmos", "=XM10 =XM9 XM3/XM4 XM5/XM6 ^XS9"),
+    "ota_n1": ("xota", "nmos", "XSp6n/XSn6n XSp5n/XSn5n XSp4n/XSn4n XSp3n/XSn3n XSp2n/XSn2n =XS7n "
+                               "XSp1n/XSn1n ^XS8n"),
     "resistors": ("xota", "rppd", "XR1/XR2"),
-    "caps": ("xota", "cap", "XC1/XC2 XCM1/XCN1 XCM2/XCN2 XCRP/XCRN XCT1/XCT2"),
-    "ota_p1": ("xota", "pmos", "XM7/XM8 XSp1p/XSn1p XSp2p/XSn2p XSp3p/XSn3p XSp4p/XSn4p XSp5p/XSn5p "
-                               "XSp6p/XSn6p =XS7p ^XS8p"),
+    "caps": ("xota", "cap", "XCT1/XCT2 XCRP/XCRN XCM2/XCN2 XCM1/XCN1 XC1/XC2"),
+    "ota_p1": ("xota", "pmos", "XSp6p/XSn6p XSp5p/XSn5p XSp4p/XSn4p XSp3p/XSn3p XSp2p/XSn2p =XS7p "
+                               "XSp1p/XSn1p XM7/XM8 ^XS8p"),
     "ota_p0": ("xota", "pmos", "XM1/XM2 =XM0 =XM11"),
     "switches": ("xmdac", "nmos", "XMTOPP/XMTOPN"),
 }
@@ -588,8 +595,8 @@ ROWS = {
 # WIRING
 # Layer plan: Metal1 inside the devices and taps, Metal2 vertical from each terminal to its track, Metal3
 # horizontal tracks in the channels, Metal4 vertical trunks between channels and the supply rails at both edges.
-# A row faces the channel below it, or the one above it when it has none below.
-STACK = ["cmp_n", "comparator", "cmp_p",
+# A row faces the channel below it, or the one above it when it has none below; "+d" is a gap of d um.
+STACK = ["cmp_n", "comparator", "cmp_p", "+2.0",
          "mdac_n0", "mdac_a", "mdac_p0", "mdac_n1", "mdac_b", "mdac_p1",
          "ota_n0", "ota_n", "ota_n1", "resistors", "ota_mid", "caps", "ota_p1", "ota_p", "ota_p0",
          "switches", "array", "mdac_array"]
@@ -602,8 +609,8 @@ STACK = ["cmp_n", "comparator", "cmp_p",
 CHANNELS = {
     "comparator": ("xcmp_", "str strb dec decb shield dp dn shield o1b o2b shield o1 o2 shield "
                             "x1 tail inp dp_s dec_s"),
-    "mdac_a": ("xmdac_", "sd sdb smp amp dp up_pd/down_s1 upb up down up_pu/down_s2 cs1p "
-                         "seed_s1 seed_smpb seed_smp seed_amp seedp seedn"),
+    "mdac_a": ("xmdac_", "sd sdb smp amp up_pd up_pu upb up down shield dp shield cs1p shield "
+                         "seed_s1 seed_smpb seed_smp seed_amp shield seedp seedn"),
     "mdac_b": ("xmdac_", "smp amp outp cfp inp cs2p cs1p smpb ampb"),
     "ota_n": ("xota_", "xp outn ldg ctl sht ap rp qp vbn vcm_out ini inib cm1 cm2"),
     "ota_mid": ("xota_", "avss xp zp outn outp ap rp qp ctl"),
@@ -612,13 +619,13 @@ CHANNELS = {
 }
 
 # Trunks, with the x of the left one in um; the partner's trunk, or a shared net's second trunk, is its mirror
-# image. Each trunk moves outwards from its place until it clears every Metal4 drop, twist and capacitor
+# image. Each trunk moves to the nearest place that clears every Metal4 drop, twist and capacitor
 # terminal of its span. outn's trunk serves the OTA and outp's the MDAC, so the two meet in the middle channel.
 TRUNKS = {
-    "inp": -9.0, "dp": -6.0,
+    "inp": -2.9, "dp": -2.2,
     "smp": -20.0, "amp": -21.0,
     "xmdac_cs1p": -3.0, "xmdac_seedp": -4.0, "xmdac_cs2p": -5.0, "xmdac_cfp": -6.0,
-    "outp": -8.0, "outn": -12.0,
+    "outp": -6.0, "outn": -8.0,
     "xota_xp": -2.0, "xota_ldg": -16.0, "xota_ctl": -24.0, "xota_ap": -25.0, "xota_rp": -26.0,
     "xota_qp": -27.0, "vbn": -28.0, "vcm_out": -29.0, "ini": -30.0, "inib": -31.0,
     "sump": -1.5,
@@ -675,6 +682,9 @@ def assemble(drawing, rows):
                 y += LANDING
                 landing[name] = y
             y += CHANNEL_MARGIN
+            continue
+        if name.startswith("+"):
+            y += float(name)
             continue
         row = rows[name]
         below = STACK[index - 1] if index else None
@@ -797,17 +807,19 @@ def assemble(drawing, rows):
         image = mirror(net)
         ys += [tracks[c][k][0] for c, k in reach[(image, "R")]]
         span = (min(ys) - 0.15, max(ys) + 0.15)
-        step = 0
-        while True:
-            candidate = x - 0.05 * step
+        for step in range(800):
+            candidate = x + 0.05 * ((step + 1) // 2) * (1 if step % 2 else -1)
+            if candidate > -0.8:
+                continue
             if clear(candidate, 0.1, span, blocks + placed) and clear(-candidate, 0.1, span, blocks + placed):
                 break
-            step += 1
-            if step > 400:
-                raise SystemExit("no room for the trunk of %s" % net)
+        else:
+            raise SystemExit("no room for the trunk of %s" % net)
         placed.append((candidate - 0.1, span[0], candidate + 0.1, span[1]))
         placed.append((-candidate - 0.1, span[0], -candidate + 0.1, span[1]))
         trunk[2] = candidate
+        if os.environ.get("STAGE_TRUNKS"):
+            print("trunk %s %.2f" % (net, candidate))
         for other in trunks:
             if other[0] == image and other[1] == "R":
                 other[2] = -candidate
@@ -899,7 +911,7 @@ def build(root):
     rows = {}
     for name, (block, kind, entries) in ROWS.items():
         for token in entries.split():
-            for part in re.split("[/~]", token.lstrip("=^")):
+            for part in re.split("[/~]", token.lstrip("=^").rstrip("!")):
                 full = block + "." + part
                 if full not in devices or full in listed:
                     raise SystemExit("row %s lists %s, which is not in the schematic or listed twice" % (name, full))
@@ -916,7 +928,7 @@ def build(root):
     rows["mdac_array"] = draw_array_half(drawing, units, Row(drawing, "mdac_array"))
     if listed != set(devices):
         raise SystemExit("the floorplan leaves out %s" % sorted(set(devices) - listed))
-    if set(rows) != set(STACK) - set(CHANNELS):
+    if set(rows) != {n for n in STACK if n not in CHANNELS and not n.startswith("+")}:
         raise SystemExit("the stack does not list exactly the rows drawn: %s" % sorted(rows))
     assemble(drawing, rows)
     return drawing
