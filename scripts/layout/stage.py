@@ -605,9 +605,11 @@ STACK = ["cmp_n", "comparator", "cmp_p", "+2.0",
 # left half of its track and its partner the mirrored right half; a shared net spans the track symmetrically.
 # "a/b" puts two unrelated nets on the two halves, "-" leaves a track empty, and "shield" is an avss track
 # between the rails. A pair listed on two tracks is twisted on the axis, each net taking the lower track on
-# one side and the upper on the other: the latch, decision and logic nets that cross the axis.
+# one side and the upper on the other: the latch, decision and logic nets that cross the axis. A twist puts one
+# net on Metal4 and its partner on Metal2, so the latch nodes run on two twisted track pairs in parallel, each
+# node climbing in one of them.
 CHANNELS = {
-    "comparator": ("xcmp_", "str strb dec decb shield dp dn shield o1b o2b shield o1 o2 shield "
+    "comparator": ("xcmp_", "str strb dec decb shield dp dn shield o1b o2b shield o1 o2 shield o2 o1 shield "
                             "x1 tail inp dp_s dec_s"),
     "mdac_a": ("xmdac_", "sd sdb smp amp up_pd up_pu upb up down shield dp shield cs1p shield "
                          "seed_s1 seed_smpb seed_smp seed_amp shield seedp seedn"),
@@ -715,30 +717,37 @@ def assemble(drawing, rows):
     for name, row in rows.items():
         for net, x, yt in row.terminals:
             side = "L" if x <= 0 else "R"
-            k = find(row.channel, net, side)
-            if k is None:
+            ks = [k for k, t in enumerate(tracks[row.channel]) if t[1 if side == "L" else 2] == net]
+            if not ks:
                 raise SystemExit("channel %s has no track for %s on the %s" % (row.channel, net, side))
             yt = world(row, yt)
-            yk = tracks[row.channel][k][0]
+            ys = [tracks[row.channel][k][0] for k in ks]
             if row.flipped:
+                yk = max(ys)
                 box(M2, x - 0.1, yt, x + 0.1, yk + 0.145)
-                square(V2, x, yk, 0.095)
+                for y in ys:
+                    square(V2, x, y, 0.095)
                 drops2.append((x - 0.1, min(yt, yk), x + 0.1, max(yt, yk)))
             elif row.channel in landing:
+                yk = min(ys)
                 yl = landing[row.channel]
                 box(M2, x - 0.1, yt, x + 0.1, yl + 0.055)
                 square(V2, x, yl + 0.2, 0.095)
                 box(M3, x - 0.1, yl - 0.4, x + 0.1, yl + 0.35)
                 square(V3, x, yl - 0.25, 0.095)
                 box(M4, x - 0.1, yl - 0.105, x + 0.1, yk - 0.145)
-                square(V3, x, yk, 0.095)
+                for y in ys:
+                    square(V3, x, y, 0.095)
                 drops2.append((x - 0.1, yl, x + 0.1, yt))
                 blocks.append((x - 0.1, yk - 0.145, x + 0.1, yl - 0.105))
             else:
+                yk = min(ys)
                 box(M2, x - 0.1, yt, x + 0.1, yk - 0.145)
-                square(V2, x, yk, 0.095)
+                for y in ys:
+                    square(V2, x, y, 0.095)
                 drops2.append((x - 0.1, min(yt, yk), x + 0.1, max(yt, yk)))
-            items.setdefault((row.channel, k, side), []).append(x)
+            for k in ks:
+                items.setdefault((row.channel, k, side), []).append(x)
         for x1, y1, x2, y2 in row.blocks:
             y1, y2 = world(row, y1), world(row, y2)
             blocks.append((x1, min(y1, y2), x2, max(y1, y2)))
@@ -771,12 +780,15 @@ def assemble(drawing, rows):
 
     # twists on the axis
     for channel, entries in tracks.items():
+        paired = set()
         for k, (yk, left, right) in enumerate(entries):
-            if left == right:
+            if left == right or k in paired:
                 continue
-            j = find(channel, right, "L")
-            if j is None or j < k or entries[j][2] != left:
+            later = [j for j in range(k + 1, len(entries)) if entries[j][1:] == (right, left) and j not in paired]
+            if not later:
                 continue
+            j = later[0]
+            paired |= {k, j}
             if not (used(channel, k, "L") and used(channel, j, "R")):
                 continue
             yj = entries[j][0]
