@@ -607,9 +607,9 @@ STACK = ["cmp_n", "comparator", "cmp_p", "+2.0",
 # between the rails. A pair listed on two tracks is twisted on the axis, each net taking the lower track on
 # one side and the upper on the other: the latch, decision and logic nets that cross the axis. A twist puts one
 # net on Metal4 and its partner on Metal2, so the latch nodes run on two twisted track pairs in parallel, each
-# node climbing in one of them.
+# node climbing in one of them. A track marked * reaches only the innermost terminal of its net.
 CHANNELS = {
-    "comparator": ("xcmp_", "str strb dec decb shield dp dn shield o1b o2b shield o1 o2 shield o2 o1 shield "
+    "comparator": ("xcmp_", "str strb dec decb shield dp dn shield o1b o2b shield o1 shield o2 shield o2* shield o1* shield "
                             "x1 tail inp dp_s dec_s"),
     "mdac_a": ("xmdac_", "sd sdb smp amp up_pd up_pu upb up down shield dp shield cs1p shield "
                          "seed_s1 seed_smpb seed_smp seed_amp shield seedp seedn"),
@@ -657,7 +657,7 @@ def assemble(drawing, rows):
         drawing.square(top, spec, x, y, half)
 
     # stacking
-    tracks, landing = {}, {}
+    tracks, landing, shorts = {}, {}, set()
     y = 0.0
     for index, name in enumerate(STACK):
         if name in CHANNELS:
@@ -668,6 +668,8 @@ def assemble(drawing, rows):
             for k, entry in enumerate(entries):
                 if entry == "-":
                     continue
+                short = entry.endswith("*")
+                entry = entry.rstrip("*")
                 if entry == "shield":
                     left = right = "avss"
                 elif "/" in entry:
@@ -679,6 +681,8 @@ def assemble(drawing, rows):
                     if net not in nets:
                         raise SystemExit("channel %s lists %s, which no terminal has" % (name, net))
                 tracks[name].append((y + k * TRACK_PITCH, left, right))
+                if short:
+                    shorts.add((name, len(tracks[name]) - 1))
             y += (len(entries) - 1) * TRACK_PITCH
             if rows[STACK[index - 1]].flipped:
                 y += LANDING
@@ -714,10 +718,16 @@ def assemble(drawing, rows):
     items = {}
     drops2, blocks = [], []
     taps = []
+    inner = {}
+    for row in rows.values():
+        for net, x, yt in row.terminals:
+            key = (row.channel, net, x <= 0)
+            inner[key] = min(inner.get(key, abs(x)), abs(x))
     for name, row in rows.items():
         for net, x, yt in row.terminals:
             side = "L" if x <= 0 else "R"
-            ks = [k for k, t in enumerate(tracks[row.channel]) if t[1 if side == "L" else 2] == net]
+            ks = [k for k, t in enumerate(tracks[row.channel]) if t[1 if side == "L" else 2] == net
+                  and ((row.channel, k) not in shorts or abs(x) == inner[(row.channel, net, x <= 0)])]
             if not ks:
                 raise SystemExit("channel %s has no track for %s on the %s" % (row.channel, net, side))
             yt = world(row, yt)
