@@ -698,3 +698,36 @@ side's first row in the pattern as well. Without the patch the script draws the 
 (a KLayout XOR of the two GDS files is empty on all 29 layers). With it, `make netlists layout` passes
 and LVS matches, and the layout fault cf_line_short still fails LVS (`signoff run signoff/stage.toml
 --only lvs` on patched clones).
+
+Mirrored stage: a twist is not its own mirror image
+---------------------------------------------------
+
+The first mirrored layout crossed each pair that must change sides (latch nodes, latch buffers,
+decision and SR latch nodes) once on the axis, one net climbing on Metal4 and its partner passing
+under on Metal2. In the extraction (`signoff extract signoff/stage.toml stage`) the latch nodes'
+imbalance summed over every net was 0.196 fF, 0.064 fF of it to the strobe and 0.046 fF to avss.
+Widening the axis gap from 2.6 to 5 um, which moves the strobe's drops away from the twists, brought
+the strobe term to 0.030 fF. Listing o2 before o1 turned the sign of the avss, dp and dn terms round,
+so the twist itself was the cause: a Metal2 leg sees more substrate than a Metal4 leg. The latch nodes
+now run on two twisted track pairs in parallel, each node climbing in one of them, with avss shields
+between the tracks, and the second pair reaches only the innermost terminals. The sum fell to
+0.045 fF, and each latch node carries 32.5 fF against 26.1 fF with one twist.
+
+Mirrored stage: a trunk pushed next to the seed logic
+-----------------------------------------------------
+
+The trunk search first moved a trunk outwards only. inp's trunk was pushed by Metal4 drops to
+-8.9 um, beside the seed logic, whose left half takes smp and its right half amp (the schematic is
+not mirror symmetric there). inp then had 1.09 fF to smp against 0.71 fF for inn, 3.8 times the
+allowance. A wider axis gap (7 um) now leaves lanes beside the axis for inp and dp, and each trunk
+takes the nearest free place either side of its listed one. The pair now reads 0.718 and 0.710 fF.
+
+Mirrored stage: decision inputs beside the logic's internal nodes
+-----------------------------------------------------------------
+
+The up and down logic of the MDAC differ in topology, so dn sat beside down_s1 (1.03 fF) where dp
+sat beside up_pd (0.60 fF) and up_pu (0.44 fF). Turning source and drain of the input devices round
+puts the logic's outputs next to the decision inputs, and pairing each internal node with the node
+beside the same input (up_pu with down_s1, up_pd with down_s2) brought dp and dn within their
+allowance (0.449 and 0.501 fF to that pair). The logic's own nets stay unbalanced, up to many times
+the allowance, because the schematic is not mirror symmetric there.

@@ -609,7 +609,7 @@ STACK = ["cmp_n", "comparator", "cmp_p", "+2.0",
 # net on Metal4 and its partner on Metal2, so the latch nodes run on two twisted track pairs in parallel, each
 # node climbing in one of them. A track marked * reaches only the innermost terminal of its net.
 CHANNELS = {
-    "comparator": ("xcmp_", "str strb dec decb shield dp dn shield o1b o2b shield o1 shield o2 shield o2* shield o1* shield "
+    "comparator": ("xcmp_", "str strb dec decb shield dp dn shield o1b o2b shield o1 o2 o2* o1* shield "
                             "x1 tail inp dp_s dec_s"),
     "mdac_a": ("xmdac_", "sd sdb smp amp up_pd up_pu upb up down shield dp shield cs1p shield "
                          "seed_s1 seed_smpb seed_smp seed_amp shield seedp seedn"),
