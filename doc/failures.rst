@@ -709,9 +709,14 @@ imbalance summed over every net was 0.196 fF, 0.064 fF of it to the strobe and 0
 Widening the axis gap from 2.6 to 5 um, which moves the strobe's drops away from the twists, brought
 the strobe term to 0.030 fF. Listing o2 before o1 turned the sign of the avss, dp and dn terms round,
 so the twist itself was the cause: a Metal2 leg sees more substrate than a Metal4 leg. The latch nodes
-now run on two twisted track pairs in parallel, each node climbing in one of them, with avss shields
-between the tracks, and the second pair reaches only the innermost terminals. The sum fell to
-0.045 fF, and each latch node carries 32.5 fF against 26.1 fF with one twist.
+now run on two twisted track pairs in parallel, each node climbing in one of them, and the second
+pair reaches only the innermost terminals. With avss shields between all four tracks the sum fell to
+0.045 fF, but each latch node carried 32.5 fF, and at slow the load stage's threshold search read
+1.606 mV against 0.642 mV with one twist, one step of that search (0.96 mV of y) worse (signoff sim of
+the stage bench at slow, extracted stage, runs lay_slow of da10bff and 22ab386). Without the shields
+between the latch tracks, and with the latch and its buffers moved next to the axis and the input pair
+further out, each latch node carries 24.0 fF, the sum is 0.037 fF and the search reads 0.642 mV again
+(run e_slow). The schematic stage reads 0.129 mV there (run sch_slow).
 
 Mirrored stage: a trunk pushed next to the seed logic
 -----------------------------------------------------

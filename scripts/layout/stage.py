@@ -571,10 +571,10 @@ def draw_array_half(drawing, devices, row):
 # seed logic), =A one device split in two halves, ^A one single-finger device across the axis. A trailing !
 # turns source and drain round, so that the comparator's decision faces an output rather than an internal node.
 ROWS = {
-    "cmp_n": ("xcmp", "nmos", "XMQ3/XMQ7 XMQ4/XMQ8 XMDP3/XMDN3 XMDP4/XMDN4 XMB1N/XMB2N XMRO1/XMRO2 "
-                      "XMRX1/XMRX2 XMLN1/XMLN2 =XMSTN"),
-    "cmp_p": ("xcmp", "pmos", "XMQ1/XMQ5 XMQ2/XMQ6 XMDP1/XMDN1 XMDP2/XMDN2 XMB1P/XMB2P XMLP1/XMLP2 "
-                      "XMINP/XMINN =XMTAIL =XMSTP"),
+    "cmp_n": ("xcmp", "nmos", "XMQ3/XMQ7 XMQ4/XMQ8 XMRX1/XMRX2 XMLN1/XMLN2 XMRO1/XMRO2 XMB1N/XMB2N "
+                      "XMDP4/XMDN4 XMDP3/XMDN3 =XMSTN"),
+    "cmp_p": ("xcmp", "pmos", "XMQ1/XMQ5 XMQ2/XMQ6 XMINP/XMINN XMLP1/XMLP2 XMB1P/XMB2P XMDP2/XMDN2 "
+                      "XMDP1/XMDN1 =XMTAIL =XMSTP"),
     "mdac_n0": ("xmdac", "nmos", "XMLU8/XMLD8 XMLU6~XMLD6 XMLU5~XMLD5 XMLU4~XMLD4! XMDDP/XMDUN XMLS6/XMLA6 "
                                  "XMLS4~XMLA4 XMLS3/XMLA3 XMSAP/XMSSN =XMNSHS"),
     "mdac_p0": ("xmdac", "pmos", "XMLU7/XMLD7 XMLU3~XMLD3 XMLU2~XMLD2 XMLU1/XMLD1 XMDUP/XMDDN XMLS5/XMLA5 "
