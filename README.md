@@ -250,61 +250,90 @@ draws the wires. `make doc/stage_layout.png` renders doc/stage_layout.png.
 
 ![stage layout](doc/stage_layout.png)
 
-The transistors sit in rows of one kind, each with its well tap on the side of its terminals.
-Supply pads run into the tap on Metal1, and each tap reaches its rail, a 1 um Metal4 strap at the
-left edge, through a Metal3 stub. The wires follow one layer plan: Metal2 vertical from every
-terminal to its track, Metal3 horizontal tracks in the channels between rows, and Metal4 vertical
-trunks between channels. The script lists the rows and channels from the bottom up, the tracks of
-every channel in order and the position of every trunk, and stops if a terminal finds no track or a
-net reaches two channels without a trunk.
+The stage is drawn as two mirror images about one vertical axis. Every device of the p half has its
+partner in the n half at the same distance from the axis, drawn as the PCell turned over, and every
+track, trunk and rail has its mirror image. The floorplan is written in the script: the rows from
+the bottom up with the devices of their left half from the outer end to the axis, the tracks of
+every channel, and the trunks. The script stops if two partners are not drawn alike or, where
+listed as mirror images, do not map onto each other in the netlist, if a terminal finds no track, if a device is left out or listed twice, or if the array
+pattern does not hold exactly the schematic's units.
 
-- The comparator's NMOS row is flipped to face its PMOS row across one channel, and so is the
-  MDAC's. The upper row's drops land on a Metal3 strip above the tracks and continue on Metal4, so
-  they never meet the lower row's Metal2.
-- In the comparator's channel the pairs of the latch (o1 and o2, x1 and x2, o1b and o2b, dp and dn)
-  lie on neighbouring tracks with an avss shield on the outer side, and o1 and o2 are one track
-  apart. inp and inn leave on trunks 1 um either side of the input pair's axis.
-- The eight bottom-plate trunks of the array and the two summing-node trunks run at the left of
-  the rows, 1.5 um apart as groups. The OTA's xp and xn trunks are 1 um apart, and outp and outn
-  pass on each side of the gap between the two Miller capacitors.
-- The 52 MDAC units form four rows (p, n, p, n) of 13 between two rows of dummies, with a dummy
-  at each end of every row (38 dummies, both plates on avss). The second row of each side is its
-  first turned through 180 degrees, so Cf, Cs1 and Cs2 of each side share one centroid. The centre
-  unit is a Cf in the first row of a side and the seed unit in the second.
-- Top plates of a row are one TopMetal1 strip, and bottom plates are tied by Metal4 lines under
-  the row, one per group.
-- The OTA input pair (XM1, XM2) and its loads (XM3, XM4) are interdigitated ABBAABBA, one finger
-  a unit. The OTA's PMOS sit in three rows: the pair with its tail and the load reference, the
-  output sources with the CMFB switches, and the output short.
-- The CMFB's nets run mirrored about ctl (ap, rp, qp, ctl, qn, rn, an) in each of the OTA's
-  channels, so both sense capacitors see the same neighbours (1.8 and 2.2 fF from ap and an to ctl).
-- The comparator is placed as a mirror image about the middle of its input pair, so that each latch
-  node has its twin on the other side. The input pair is interdigitated T A B | A B T, where T is
-  half of the tail.
+- Each row lists its devices as partners (A/B). A device shared by both halves is drawn as two
+  halves of half the width, which LVS merges, so the schematics are unchanged (the comparator's tail
+  and strobe inverter, the OTA's tail and load reference devices, and the CMFB control switch). A single-finger device between the two nets of a
+  pair (the output and first-stage shorts, the Cs2 short) sits across the axis with its gate contact
+  on the axis.
+- The rows from the bottom: the comparator's NMOS and PMOS (the latch and its buffers next to the
+  axis, the input pair and the SR latch further out), the MDAC's logic and bottom-plate
+  drivers, the MDAC's sampling and feedback switches, the OTA's NMOS rows, the two resistors, the
+  Miller and CMFB capacitors, the OTA's PMOS rows, the summing-node switches and the MIM array. The
+  comparator's and the OTA's input pairs are split about the axis, p device on the left.
+- Layer plan: Metal2 vertical from every terminal to its track, Metal3 horizontal tracks in the
+  channels between rows, Metal4 trunks between channels and the supply rails at both edges. A net
+  of the p half takes the left half of its track and its partner the right half, and a shared net
+  (phases, strobe, biases) spans its track symmetrically. A trunk of a pair has its partner's trunk
+  as its mirror image, and a shared net has two trunks, one each side. Each trunk takes the nearest
+  place to its listed one that clears every Metal4 drop, twist and capacitor terminal it passes.
+- Nets that must cross the axis (the latch nodes, the latch buffers, the decision and SR latch nodes,
+  the MDAC's up and down and seed selects, the seed plates, and outp and outn between the OTA and the
+  MDAC) run on two tracks that are twisted on the axis. At a twist one net climbs on Metal4 and its
+  partner passes under on Metal2. That alone leaves 0.05 fF more to avss on one latch node, so the
+  latch nodes use two twisted track pairs in parallel, each node climbing in one of them. The second
+  pair reaches only the innermost terminals.
+- The MDAC's up and down logic and its seed logic differ in topology (the schematic is not mirror
+  symmetric there), so their devices are paired by position only, and each internal node is paired
+  with the node that lies beside the same decision input. The comparator's decision faces an output
+  rather than an internal node of that logic.
+- The 52 MDAC units form one array: each side's 26 units fill two rows of 13 between dummy rows,
+  with a dummy at each end of every row (68 dummies, both plates on avss). The second row of a side
+  is its first turned through 180 degrees, so Cf, Cs1 and Cs2 of a side share one centroid, with the
+  seed unit in the centre. The n half is drawn with its exits on the axis side and placed again
+  mirrored for the p half, so both summing nodes leave the array next to the axis above the OTA's
+  input pair.
 
 The LVS schematic, build/netlist/stage_lvs.spice, is the three leaf netlists and spice/stage.spice.
-The estimated wire loads have left spice/stage.spice. The figures below are from
-`signoff run signoff/stage.toml` in the CI run of d190661 (DRC, LVS, the extraction, the stage bench at
-each corner and the cf_line_short fault). Capacitances are the extracted wiring alone.
+The mirror map of the extraction's coupling check is the differential pairs of the stage (sump and
+sumn, outn and outp, inp and inn, dp and dn, and the OTA's, comparator's and MDAC's internal pairs)
+with dec and xcmp_decb, xcmp_dec_s and xcmp_decb_s, and the MDAC logic's nodes paired by position
+(xmdac_up and xmdac_down, xmdac_upb and xmdac_downb, xmdac_up_pu and xmdac_down_s1, xmdac_up_pd and
+xmdac_down_s2, xmdac_seed_smp and xmdac_seed_amp, xmdac_seed_smpb and xmdac_seed_ampb, xmdac_seed_s1
+and xmdac_seed_s2). Every other net is its own image. The capacitances below come from
+`signoff extract signoff/stage.toml stage` of the committed script and are the extracted wiring
+alone. The shares are those of the coupling check with this mirror map.
 
 | figure | value |
 |---|---|
-| size | 86.2 um x 194.2 um (16740 um2) |
+| size | 151.8 um x 158.9 um (24118 um2) |
 | DRC (kit deck, density and antenna rules not run) | no errors |
 | LVS (Magic and netgen) | match |
-| sump, sumn (estimate was 5 fF) | 55.0 fF, 51.5 fF, 16.3 fF of it between them |
-| sump, sumn to avss | 12.2 fF, 10.3 fF |
-| outp, outn (estimate was 15 fF) | 49.6 fF, 45.7 fF |
-| comparator latch nodes o1, o2 | 22.18 and 22.15 fF, 6.34 and 6.44 fF of it to avss, 3.33 fF between them |
-| comparator nodes x1, x2 | 9.72 and 9.62 fF, 2.66 and 2.65 fF to avss, 1.45 fF between them |
+| sump, sumn (55.0 and 51.5 fF before) | 41.45 fF each, 15.05 fF of it to avss, 0.48 fF between them |
+| outp, outn (49.6 and 45.7 fF before) | 45.55 and 45.49 fF, 2.75 fF between them |
+| comparator latch nodes o1, o2 | 23.97 and 23.99 fF, 6.56 fF of it to avss, 7.88 fF between them |
+| comparator nodes x1, x2 | 7.40 fF each, 1.95 fF to avss |
 | whole stage | 1.32 pF |
+| worst pair of the stage against any net, share of its allowance | 0.93 (dp and dn against xmdac_upb, 2.250 and 2.157 fF) |
+| latch nodes, imbalance summed over every net | 0.037 fF |
+| MDAC logic pairs by position, worst share of the allowance | 15.7 (xmdac_up_pu and xmdac_down_s1 against sd) |
 
-The comparator limits the drawn stage. Its latch nodes carry only a few femtofarads of their own, and
-in the comparator's cell bench at typical an extra 1 fF on one latch node alone moves its threshold by
--7.8 mV. The latch nodes carry the same capacitance within 0.1 fF, and the extracted thresholds are
--2.75, -1.25 and -3.75 mV at typical, slow and fast. Matched capacitors on the integration nodes
-brought the sensitivity below 1 mV/fF, but the wider pair that the timing at slow then needed cost
-the swing at slow, so that comparator is not landed (doc/failures.rst).
+The stage bench on this extraction (`signoff run signoff/stage.toml` of 1fddf36, which ran it at the
+three corners and ended SIGNOFF PASS) gives the figures below. The load stage's threshold search ends
+on steps of 0.5 mV of x, which is 0.96 mV of y.
+
+| figure | aim | typical | slow | fast |
+|---|---|---|---|---|
+| slope | 1.90 to 1.98 | 1.9265 | 1.9271 | 1.9255 |
+| swing margin, mV | at least 100 | 335.06 | 288.68 | 362.15 |
+| comparator threshold, mV | within 0.5 | -0.25 | -0.25 | +0.25 |
+| load stage's comparator threshold, mV | within 0.5 | +0.132 | +0.642 | -0.074 |
+| residue offset, mV | within 1 | -0.003 | -0.009 | -0.001 |
+| escape share | | 0.0111 | 0.031 | 0.0098 |
+
+Before this floorplan the extracted stage read thresholds of -2.75, -1.25 and -3.75 mV (own), -1.98,
++0.30 and -3.60 mV (load), offsets of +3.35 mV at typical and +4.30 mV at fast, and swing margins of
+288.9 and 215.4 mV at typical and fast. The schematic stage reads +0.129 mV for the load threshold at
+slow (`signoff sim` with the stage's layout key removed in a scratch copy, run sch_slow), so the
+load threshold at slow misses its aim by one search step. The Cf unit fault, applied to a copy of da10bff, reads
+a slope of 2.0030 at typical (run cfu_typ), whose load search then holds one decision only.
 
 ## Ports
 
