@@ -840,8 +840,6 @@ def assemble(drawing, rows):
         placed.append((candidate - 0.1, span[0], candidate + 0.1, span[1]))
         placed.append((-candidate - 0.1, span[0], -candidate + 0.1, span[1]))
         trunk[2] = candidate
-        if os.environ.get("STAGE_TRUNKS"):
-            print("trunk %s %.2f" % (net, candidate))
         for other in trunks:
             if other[0] == image and other[1] == "R":
                 other[2] = -candidate
