@@ -661,9 +661,49 @@ slower and is still coming down from its overshoot 490 ns into the phase.
   sample 3 from 13.4 to 57.2 mV and sample 4 from 25.6 to 123.2 mV (hand runs exp_s3_nobias and
   exp_s4_nobias of the stage bench, extracted stage).
 
-Larger XM7 and XM4 at the same W/L (for example 2 um / 4 um) cost no current and lie outside the drawn
-stage, but the longer devices shift the mirrored currents by a few percent, so the loop current,
-stability, the stage bench and the wake-up would all need rerunning. That change is not made yet.
+Single longer devices at the same W/L do not mirror into the OTA's 2 um units. In an operating point of
+the diodes alone (hand run in ngspice, 0.5 uA), a 1 um / 2 um unit fed from a 2 um / 4 um PMOS diode
+carries 2.4 to 6.3 % more than from a 1 um / 2 um diode over the three corners, and from a 2 um / 4 um
+NMOS diode 30 % less at typical and 48 % less at slow, because the threshold of these devices still
+falls with length at 2 um. That NMOS case is the OTA's M10, whose gate the CMFB holds near vbn, so the
+output common mode would move by tens of millivolts.
+
+We built the vbn diode, the vbn unit and the vbp diode instead as stacks of three 2 um-long devices:
+XM7 and XM4 as three 3 um / 2 um devices in series (18 um2, one unit), XM2 as three 6.48 um / 2 um
+(39 um2). A stack has none of a single device's DIBL gain, so at 2.4 units the diode gave 10 % less
+current at typical. At 2.16 units the vbp unit current at mid-rail is 0.512 uA at typical as before
+(bias cell bench, hand run), and 0.478 and 0.539 uA at slow and fast against 0.431 and 0.577 uA, so the
+units now vary less over the corners. In 300 draws of the bias cell with a 6 um / 2 um tail device at
+slow (hand run, ideal 1 uA input) the tail current has 2.8 % sigma against 7.7 % before. A single
+1 um / 2 um NMOS at vbn (the OTA's M10) now carries 12 to 18 % more than a vbp unit, against -7 to
++4 % before, so we expect ctl and the output common mode to rest about 5 mV lower.
+
+The stage bench at slow (signoff sim, extracted stage, runs bias_slow4_before and bias_review24) then
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - before (mV)
+     - after (mV)
+   * - nominal
+     - 112.70
+     - 181.51
+   * - 1
+     - 187.59
+     - 304.73
+   * - 2
+     - 86.97
+     - 201.22
+   * - 3
+     - 13.82
+     - 136.99
+   * - 4
+     - 27.67
+     - 138.05
+
+REVIEW_SUMMARY
 
 Comparator with matched integration capacitors
 ----------------------------------------------
