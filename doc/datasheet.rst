@@ -321,8 +321,8 @@ The following items are open and stand in ``signoff/pending``, which CI prints:
 - The comparator's threshold moves by about 8 mV for 1 fF of imbalance on a latch node. Matched
   capacitors on its integration nodes fixed that but, with the wider pair that the timing then
   needed, cut the swing at slow, so they are not in this design.
-- Swing margin at slow under mismatch: 3 of 4 samples give 13.4 to 76.7 mV, set by the bias cell's
-  vbn mirror.
+- Swing margin at slow under mismatch: with the bias mirror built as stacks, 23 of 24 samples give
+  131.5 to 304.7 mV, and sample 6 stopped in the simulator.
 - A planted fault that breaks the map and must fail the function rows is not built.
 - ngspice stops some runs in a Newton overflow of the PSP103 model (``convergence``). A time-step
   limit in the benches lets the CI runs finish.

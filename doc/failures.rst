@@ -703,7 +703,28 @@ gives:
      - 27.67
      - 138.05
 
-REVIEW_SUMMARY
+The gain comes from the swing, not from the peak. The nominal swing at slow went from 732.1 to
+797.1 mV and sample 3's from 639.5 to 763.1 mV, while the largest residue peak stayed at the point
+near zero (cycle 15): 619.4 mV before and 615.5 mV after on the nominal stage, 625.7 and 626.1 mV in
+sample 3 (hand reading of stage.data of the same runs). The overshoot over the final residue there is
+114.6 and 110.9 mV, 260 to 285 ns into amplify, and 118 to 120 mV in sample 3, so 11 % more current
+moves it by less than 4 mV. It follows the ratio of the output branches to the tail, not the current:
+in that step xp or xn reaches the rail and the rising output is left to its 7 vbp units while the
+tail's 6 units slew Cc. The slew balance asks for about 6 uA in each output branch against 3.5 uA, which
+would take the supply current past 30 uA, and a clamp on xp and xn or a larger Cc is a change of the
+drawn OTA. Neither is cheap, and with the margins above neither is needed now.
+
+Over make review's 24 samples at slow (same command with 24 samples, run bias_review24, 235 CPU
+minutes) 23 samples finished with margins of 131.5 to 304.7 mV (mean 192.7 mV, 46.6 mV standard
+deviation), the worst being samples 17, 11, 3 and 4 (131.5, 134.2, 137.0 and 138.1 mV), and slopes of
+1.9170 to 1.9211. Sample 6 stopped in the simulator at 3.33 us (the open convergence item), so the
+row has no figure for it. The escape share over the 23 samples has a mean of 0.200, a standard
+deviation of 0.108 and a largest value of 0.405, so mean plus three standard deviations is 0.525
+against the aim of 0.5. It is set by the comparator thresholds and the residue offset of the drawn
+stage (review finding E1), not by the bias.
+
+The supply current at typical was not rerun on the loop bench. The vbp unit current at typical is
+unchanged to 0.1 % and the bias cell's own current falls from 2.313 to 2.310 uA in its cell bench.
 
 Comparator with matched integration capacitors
 ----------------------------------------------
