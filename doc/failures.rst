@@ -723,7 +723,11 @@ deviation of 0.108 and a largest value of 0.405, so mean plus three standard dev
 against the aim of 0.5. It is set by the comparator thresholds and the residue offset of the drawn
 stage (review finding E1), not by the bias.
 
-The supply current at typical was not rerun on the loop bench. The vbp unit current at typical is
+On the nominal stage the margin is 286.8 mV at typical and 288.1 mV at fast (slopes 1.9175 and 1.9160,
+run bias_stage_tf), against 288.9 and 215.4 mV before, and the power-down current at fast is 136.9 nA
+(run bias_pd). The stability bench biases the OTA from its own 0.5 uA units, so it does not see the
+change (83.5, 90.4 and 78.7 deg, run bias_stab). The supply current at typical was not rerun on the loop
+bench. The vbp unit current at typical is
 unchanged to 0.1 % and the bias cell's own current falls from 2.313 to 2.310 uA in its cell bench.
 
 Comparator with matched integration capacitors
