@@ -661,9 +661,74 @@ slower and is still coming down from its overshoot 490 ns into the phase.
   sample 3 from 13.4 to 57.2 mV and sample 4 from 25.6 to 123.2 mV (hand runs exp_s3_nobias and
   exp_s4_nobias of the stage bench, extracted stage).
 
-Larger XM7 and XM4 at the same W/L (for example 2 um / 4 um) cost no current and lie outside the drawn
-stage, but the longer devices shift the mirrored currents by a few percent, so the loop current,
-stability, the stage bench and the wake-up would all need rerunning. That change is not made yet.
+Single longer devices at the same W/L do not mirror into the OTA's 2 um units. In an operating point of
+the diodes alone (hand run in ngspice, 0.5 uA), a 1 um / 2 um unit fed from a 2 um / 4 um PMOS diode
+carries 2.4 to 6.3 % more than from a 1 um / 2 um diode over the three corners, and from a 2 um / 4 um
+NMOS diode 30 % less at typical and 48 % less at slow, because the threshold of these devices still
+falls with length at 2 um. That NMOS case is the OTA's M10, whose gate the CMFB holds near vbn, so the
+output common mode would move by tens of millivolts.
+
+We built the vbn diode, the vbn unit and the vbp diode instead as stacks of three 2 um-long devices:
+XM7 and XM4 as three 3 um / 2 um devices in series (18 um2, one unit), XM2 as three 6.48 um / 2 um
+(39 um2). A stack has none of a single device's DIBL gain, so at 2.4 units the diode gave 10 % less
+current at typical. At 2.16 units the vbp unit current at mid-rail is 0.512 uA at typical as before
+(bias cell bench, hand run), and 0.478 and 0.539 uA at slow and fast against 0.431 and 0.577 uA, so the
+units now vary less over the corners. In 300 draws of the bias cell with a 6 um / 2 um tail device at
+slow (hand run, ideal 1 uA input) the tail current has 2.8 % sigma against 7.7 % before. A single
+1 um / 2 um NMOS at vbn (the OTA's M10) now carries 12 to 18 % more than a vbp unit, against -7 to
++4 % before, so we expect ctl and the output common mode to rest about 5 mV lower.
+
+The stage bench at slow (signoff sim, extracted stage, runs bias_slow4_before and bias_review24) then
+gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - sample
+     - before (mV)
+     - after (mV)
+   * - nominal
+     - 112.70
+     - 181.51
+   * - 1
+     - 187.59
+     - 304.73
+   * - 2
+     - 86.97
+     - 201.22
+   * - 3
+     - 13.82
+     - 136.99
+   * - 4
+     - 27.67
+     - 138.05
+
+The gain comes from the swing, not from the peak. The nominal swing at slow went from 732.1 to
+797.1 mV and sample 3's from 639.5 to 763.1 mV, while the largest residue peak stayed at the point
+near zero (cycle 15): 619.4 mV before and 615.5 mV after on the nominal stage, 625.7 and 626.1 mV in
+sample 3 (hand reading of stage.data of the same runs). The overshoot over the final residue there is
+114.6 and 110.9 mV, 260 to 285 ns into amplify, and 118 to 120 mV in sample 3, so 11 % more current
+moves it by less than 4 mV. It follows the ratio of the output branches to the tail, not the current:
+in that step xp or xn reaches the rail and the rising output is left to its 7 vbp units while the
+tail's 6 units slew Cc. The slew balance asks for about 6 uA in each output branch against 3.5 uA, which
+would take the supply current past 30 uA, and a clamp on xp and xn or a larger Cc is a change of the
+drawn OTA. Neither is cheap, and with the margins above neither is needed now.
+
+Over make review's 24 samples at slow (same command with 24 samples, run bias_review24, 235 CPU
+minutes) 23 samples finished with margins of 131.5 to 304.7 mV (mean 192.7 mV, 46.6 mV standard
+deviation), the worst being samples 17, 11, 3 and 4 (131.5, 134.2, 137.0 and 138.1 mV), and slopes of
+1.9170 to 1.9211. Sample 6 stopped in the simulator at 3.33 us (the open convergence item), so the
+row has no figure for it. The escape share over the 23 samples has a mean of 0.200, a standard
+deviation of 0.108 and a largest value of 0.405, so mean plus three standard deviations is 0.525
+against the aim of 0.5. It is set by the comparator thresholds and the residue offset of the drawn
+stage (review finding E1), not by the bias.
+
+On the nominal stage the margin is 286.8 mV at typical and 288.1 mV at fast (slopes 1.9175 and 1.9160,
+run bias_stage_tf), against 288.9 and 215.4 mV before, and the power-down current at fast is 136.9 nA
+(run bias_pd). The stability bench biases the OTA from its own 0.5 uA units, so it does not see the
+change (83.5, 90.4 and 78.7 deg, run bias_stab). The supply current at typical was not rerun on the loop
+bench. The vbp unit current at typical is
+unchanged to 0.1 % and the bias cell's own current falls from 2.313 to 2.310 uA in its cell bench.
 
 Comparator with matched integration capacitors
 ----------------------------------------------
