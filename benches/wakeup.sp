@@ -3,6 +3,7 @@ fraying-map wakeup: enable from a cold supply, power down, enable again
 .include spice/core.spice
 .include benches/ibias.spice
 .include benches/host.spice
+.include benches/step_limit.spice
 
 * SUPPLIES
 vavdd avdd_src 0 pwl(0 0 1u {vdd})
@@ -19,6 +20,9 @@ vrst rst_src 0 pwl(0 0 1.5u 0 1.51u {dvdd})
 rrst rst_src rst_n 1k
 ven en_src 0 pwl(0 0 2.1u 0 2.101u {dvdd} 36.1u {dvdd} 36.101u 0 46.1u 0 46.101u {dvdd} 80.1u {dvdd} 80.101u 0)
 ren en_src en 1k
+
+* the second enable stopped at slow at 59.3 us without the step limit
+xlimit step_limit
 
 xhost avdd dvdd 0 vbench clk_in en rst_n clk ibias_host pd hold hold_b seed dec_a dec_b valid b1 b0 host
 xcore avdd 0 ibias clk pd hold hold_b seed dec_a dec_b core

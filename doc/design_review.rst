@@ -4,8 +4,10 @@ Design review
 The plan was reviewed before design work by reviewers who had only the specification and the plan.
 They worked concrete cases by hand. The first whole circuit was then read and run on a clean clone,
 and its findings are the rows C1 to C10. The drawn and extracted stage was then run and read the same
-way, and its findings are the rows D1 to D8. The table keeps each finding, the fix that is now in the
-design and the bench, run or fault that covers it. "Pending" means the covering run is not built yet
+way, and its findings are the rows D1 to D8. The landed design with its extracted stage was then run
+on a clean clone and its extracted stage set against its schematic, which gave the rows E0 to E4.
+The table keeps each finding, the fix that is now in the design and the bench, run or fault that
+covers it. "Pending" means the covering run is not built yet
 or still fails, and the row stands in ``signoff/pending``.
 
 .. list-table::
@@ -216,9 +218,9 @@ or still fails, and the row stands in ``signoff/pending``.
      - The swing margin at slow is 28.2 mV against 100 mV, because the OTA's output branches cannot
        follow its tail in a large step and the CMFB wiring is asymmetric.
      - serious
-     - Tail 3 uA with 3.5 uA output branches at the same supply current, and the CMFB tracks mirrored
-       about ctl in the written wiring. Under mismatch at slow the margin follows the bias cell's
-       vbn mirror (XM7 against XM2), whose enlargement is not made yet.
+     - Tail 3 uA with 3.5 uA output branches at the same supply current, and the CMFB mirrored with
+       the rest of the stage about its axis (row E1). Under mismatch at slow the margin followed the
+       bias cell's mirrors, now stacks of 2 um devices (row E2).
      - ``swing`` row at every corner (``stage`` bench). The wake-up at fast misses by one bit that the
        sign check does not count (pending ``wakeup`` and ``function``), and the spread at slow is the
        pending project row ``swing_mismatch_slow``.
@@ -231,8 +233,9 @@ or still fails, and the row stands in ``signoff/pending``.
        capacitors on the integration nodes brought the sensitivity below 1 mV/fF but, with the wider
        pair that timing at slow then needed, cut the swing margin at slow to 27.4 mV, so that
        comparator is not landed (``doc/failures.rst``).
-     - ``stage`` bench prints ``threshold_mv`` and ``threshold_load_mv``. The ``model`` bench still
-       takes the threshold of the stage's own comparator. Pending ``comparator_offset``.
+     - ``stage`` bench prints ``threshold_mv`` and ``threshold_load_mv``, both held to 0.5 mV by the
+       project rows of row E1. The ``model`` bench still takes the threshold of the stage's own
+       comparator.
    * - D4
      - The landed wiring takes its tracks from the netlist, close to a general router.
      - style
@@ -267,3 +270,49 @@ or still fails, and the row stands in ``signoff/pending``.
      - No row is eased. The step limit of D1 lowers the stops without ending them. The short
        reproducer recorded earlier no longer stops with the present phase generator.
      - Pending ``convergence``, whose reason starts with 'tool:'.
+   * - E0
+     - CI fails on a clean clone at random: the Cf fault's layout build stopped with FileNotFoundError
+       in the kit's PCell library, which writes and deletes one fixed file in the temporary folder at
+       import, while the OTA fault's build imported it in the same second.
+     - serious
+     - Every layout build runs with a temporary folder of its own (``TMPDIR`` in the Makefile's
+       layout recipe). Three builds started together without it failed once in eight trials.
+     - ``tests/run`` starts three layout builds at once and requires all three to finish with equal
+       GDS files; the faults' builds overlap in every CI run.
+   * - E1
+     - The drawn stage's halves are not mirror images: inp has 3.82 fF to the comparator tail against
+       2.49 fF on inn, xp has 3.46 fF to outn against 0.32 fF from xn to outp, and the extracted
+       thresholds (-2.75 and -3.75 mV own, -1.98 and -3.60 mV load) and residue offsets (+3.35 and
+       +4.30 mV) at typical and fast against about zero on the schematic cost the wake-up at fast,
+       the escape room and the model's bias at slow.
+     - serious
+     - The stage is drawn as two mirror images about one vertical axis, shared devices split on the
+       axis, pairs that change sides twisted there (the latch nodes on two twisted pairs), the MIM
+       array mirrored with a ring of tied dummies, and shorter summing-node wiring (41.5 fF each
+       against 55.0 and 51.5 fF).
+     - ``coupling`` bench in ``signoff/stage.toml``: rows ``coupling_balance`` (each differential
+       pair within 0.1 fF or 2 % against every net and its mirror) and ``latch_balance`` (0.06 fF
+       summed), and project rows ``threshold_own``, ``threshold_load`` and ``residue_offset`` on the
+       ``stage`` bench at every corner.
+   * - E2
+     - Under mismatch at slow 3 of 4 samples miss the swing row (76.7, 13.4 and 25.6 mV), following
+       the bias cell's vbn mirror.
+     - serious
+     - The vbn unit and the vbp diode are stacks of three 3 um / 2 um devices, the vbn diode three
+       6.48 um / 2 um devices: more area at the gate length of the OTA's own units, whose threshold a
+       single longer device would not keep. The overshoot after the largest step (111 mV at slow)
+       follows the ratio of output-branch to tail current and is not cheap to reduce.
+     - ``make review``: the stage bench at slow over 24 samples (swing spread and escape share at
+       three sigma).
+   * - E3
+     - The crossings were not rerun on the present stage.
+     - serious
+     - ``make crossings`` on the final stage.
+     - ``make crossings``, recorded in the README.
+   * - E4
+     - CI takes 85.9 minutes and 490.7 CPU minutes; the stage bench holds about 60 % of it.
+     - serious
+     - A shorter stage bench was tried and not landed: only the full sweep keeps the swing at fast
+       within 2 mV, and the threshold points that cover R5 were the rest of the saving
+       (``doc/failures.rst``).
+     - Pending ``ci_time``, with the CI run's minutes in the README.

@@ -801,3 +801,63 @@ puts the logic's outputs next to the decision inputs, and pairing each internal 
 beside the same input (up_pu with down_s1, up_pd with down_s2) brought dp and dn within their
 allowance (0.449 and 0.501 fF to that pair). The logic's own nets stay unbalanced, up to many times
 the allowance, because the schematic is not mirror symmetric there.
+
+CI time: the swing at fast holds the stage bench's sweep
+--------------------------------------------------------
+
+We tried to bring the stage bench near 3 CPU minutes a run by reading each comparator's threshold
+from bisection alone, without the two points 1 mV either side, by moving the load's search ahead of
+the sweep, where it also lets the bias settle, and by leaving out interval and saturating points.
+Every run below is `signoff sim signoff/fraying_map.toml stage --samples 0 -j1` at fast on the
+extracted stage of the channel-and-trunk floorplan, where the figures moved most. The load's search
+started from 4 mV (five cycles). Time points are given because the machine was fully loaded.
+
+=====================================================  =========  ===============  ==================
+interval and saturating points                         transient  accepted points  swing margin (mV)
+=====================================================  =========  ===============  ==================
+15 and 7, searches of 8 and 6 cycles (the bench)       36.3 us    38,749           215.42
+6 and 4 (+-1.196, +-1.288 Vr)                          21.3 us    22,895           211.70
+11 and 6 (ends of three points, middle of five)        28.3 us    30,256           213.42
+11 and 7                                               29.3 us    31,378           217.80
+15 and 7                                               33.3 us    35,579           216.13
+=====================================================  =========  ===============  ==================
+
+The slope, both thresholds, the offset and the escape share stayed within 0.00025, 0.012 mV,
+0.031 mV and 0.001 of the bench in every run, and at typical and slow the 21.3 us bench kept the
+swing margin within 0.63 mV. At fast the negative side leaves its line between -1.104 and -1.196 Vr,
+where the deviation rises from 0.82 to 2.49 mV over 115 mV of output, so the interpolated swing
+moves by about 20 mV for 0.1 mV on the first point and by about 50 mV for 0.1 mV on the second. A
+point reached by another step, or two cycles after another point, settles differently by up to
+0.1 mV, and a fit over fewer points tilted the line by 7e-5 to 2.4e-4. Only the full interval and
+saturating sweep kept the swing at fast within 2 mV.
+
+The shorter load search does not hold under mismatch either. Its five cycles reach 7.75 mV either
+side of 0.488 Vr, about 15 mV on y, while over the 24 mismatch samples at typical the load's
+threshold spans -5.27 to +2.33 mV and the residue offset -3.3 to +14.6 mV. Kept at six cycles from
+8 mV with the full sweep, the bench ran 34.3 us and took 5.4 to 5.8 % fewer accepted time points,
+but it had lost the two points either side of the threshold that cover the comparator's timing at
+slow (review finding R5). That saving did not pay for the lost coverage, so the stage bench is
+unchanged. A model bench with 6 search cycles and 8 fit inputs took 10 % less CPU at typical
+(512 against 568 s, residue error 0.068 against 0.091 mV) and was not landed either, because the
+fit inputs are the model's own figure of merit. Every cycle of the stage bench costs about the same,
+some 15 CPU seconds, because the phase generator sets the time steps, so CI time comes down with a
+leaner phase generator rather than with a shorter sweep.
+
+Wake-up at slow stopped once the halves matched
+-----------------------------------------------
+
+With the mirrored stage and the stacked bias mirrors, the wake-up bench at slow stopped with
+"timestep too small" at 59.3 us, in the second enable, while typical and fast reached their end with
+every bit counted (signoff sim, run pre). It is the Newton overflow of the phase generator described
+above; the wake-up bench was the one whole-circuit bench without the step limit. The limit is now a
+subcircuit of its own (benches/step_limit.spice), which the wake-up bench places, and the same runs
+give a first valid bit at 17.15 us and 2.0 Mbit/s after both enables at all three corners
+(run pre_wake).
+
+The wake-up at fast is met with the mirrored stage. Before it, one bit at edge 25 was decided 1 on a
+residue of -2.05 mV against a threshold of -3.75 mV. On an intermediate mirrored layout (latch tracks
+without shields, before the latch moved next to the axis) the first enable was met and the second
+lost its last bit at edge 79, decided 0 on a residue of +0.19 mV, within the 0.25 mV search step of a
+threshold at +0.25 mV (run wake_fast). The sign check counts such a bit as lost whatever the
+threshold, so the wake-up and bit-rate rows stay exposed to a residue that lands within a fraction of
+a millivolt of zero on the bench's own trajectory.
