@@ -2,12 +2,14 @@ fraying-map divergence: two whole loops seeded alike, one kicked by 1 mV
 .include spice/stage.spice
 .include spice/core.spice
 .include benches/ibias.spice
+.include benches/step_limit.spice
 
 * SUPPLIES
-* The supplies ramp up before the first clock edge. At slow the operating point with the supplies up
-* failed in gmin and source stepping, while one at zero supply always solves.
-vavdd avdd 0 pwl(0 0 0.2u {vdd})
-vdvdd dvdd 0 pwl(0 0 0.2u {dvdd})
+* The supplies ramp up from zero over the first microsecond, as in the wake-up bench. At slow the
+* operating point with the supplies up failed in gmin and source stepping, and a 0.2 us ramp stopped
+* at 92.8 ns in the clock buffers once the bias mirrors were stacked.
+vavdd avdd 0 pwl(0 0 1u {vdd})
+vdvdd dvdd 0 pwl(0 0 1u {dvdd})
 
 * CONTROLS
 * The wake-up sequence of the sequencer, drawn as bench sources through kit buffers: hold for six
@@ -24,6 +26,8 @@ xlow1 pd 0 dvdd 0 sg13g2_buf_1
 xhold hold hold_src dvdd 0 sg13g2_buf_1
 xholdb hold_b hold_b_src dvdd 0 sg13g2_buf_1
 xseed seed seed_src dvdd 0 sg13g2_buf_1
+
+xlimit step_limit
 
 * TWO LOOPS
 xib1 avdd avdd ibias1 ibias_source

@@ -861,3 +861,14 @@ lost its last bit at edge 79, decided 0 on a residue of +0.19 mV, within the 0.2
 threshold at +0.25 mV (run wake_fast). The sign check counts such a bit as lost whatever the
 threshold, so the wake-up and bit-rate rows stay exposed to a residue that lands within a fraction of
 a millivolt of zero on the bench's own trajectory.
+
+Divergence stopped at slow with the stacked bias mirrors
+--------------------------------------------------------
+
+With the mirrored stage and the stacked bias mirrors the divergence bench at slow stopped with
+"timestep too small" at 92.8 ns, in the 0.2 us supply ramp, at the clock buffer node clk_mid, while
+typical and fast gave 4 and 6 cycles (CI run of 78a8f43). A 1 us ramp, as the wake-up bench has, let
+slow finish (4 cycles) but stopped fast at 8.76 us, after the seed, the Newton overflow of the phase
+generator above (run div_ramp). The divergence bench now has both the 1 us ramp and the step limit,
+and gives 4, 4 and 6 cycles at typical, slow and fast (run div_a). The 0.2 us ramp with the step
+limit also finished at slow (4 cycles, run div_b).

@@ -34,52 +34,49 @@ capacitance only), with the bias cell, the phase generator and the kit buffers f
 (signoff reports these rows as "met on the schematic" because those cells have no layout). The
 stability bench takes the OTA from its schematic. Rows marked model come from the real-number model
 fitted at that corner to the extracted stage, and the logic rows come from Icarus and the flow. Every
-figure below is from one whole `.ci/run` on a clean clone of commit d190661 with an empty HOME, made
+figure below is from one whole `.ci/run` on a clean clone of commit 78a8f43 with an empty HOME, made
 on 2026-12-24, unless a note names another run.
 
 | row | limit | source | typical | slow | fast |
 |---|---|---|---|---|---|
-| stage slope | 1.90 to 1.98 | extracted | 1.9176 | 1.9185 | 1.9162 |
-| stage slope, 24 samples at typical | 1.90 to 1.98 | extracted | 1.9161 to 1.9195, all 24 finish | | |
-| swing margin, mV | at least 100 | extracted | 288.86 | 112.70 | 215.42 |
-| swing margin, 24 samples at typical, mV | at least 100 | extracted | 221.55 to 303.87 | | |
-| settle error, mV | at most 2 | extracted | 0.0433 | 0.0195 | 0.0722 |
-| divergence, cycles | at most 16 | extracted | 6 | 6 | 5 |
+| stage slope | 1.90 to 1.98 | extracted | 1.9264 | 1.9269 | 1.9252 |
+| stage slope, 24 samples at typical | 1.90 to 1.98 | extracted | 1.9248 to 1.9281, all 24 finish | | |
+| swing margin, mV | at least 100 | extracted | 335.66 | 305.75 | 361.11 |
+| swing margin, 24 samples at typical, mV | at least 100 | extracted | 273.05 to 337.52 | | |
+| settle error, mV | at most 2 | extracted | 0.0205 | 0.0047 | 0.1641 |
+| divergence, cycles | at most 16 | extracted | @@div_t@@ | @@div_s@@ | @@div_f@@ |
 | DM phase margin, deg | at least 60 | OTA schematic | 83.5 | 90.4 | 78.7 |
 | CM phase margin, deg | at least 45 | OTA schematic | 61.6 | 64.3 | 59.2 |
-| wake-up bit rate, Mbit/s | at least 2.0 | extracted | 2.0 | 2.0 | 1.9412 (unmet) |
-| wake-up first valid bit, us | at most 20 | extracted | 17.15 | 17.15 | 24.15 (unmet) |
+| wake-up bit rate, Mbit/s | at least 2.0 | extracted | 2.0 | 2.0 | 2.0 |
+| wake-up first valid bit, us | at most 20 | extracted | 17.15 | 17.15 | 17.15 |
 | stage B held in the seed cycle, mV | at most 50 | extracted | 0.00 | 0.00 | 0.00 |
 | loop bit rate, Mbit/s | at least 2.0 | extracted | 2.0000 | | |
-| loop supply current, uA | at most 30 | extracted | 27.615 | | |
-| power-down current, nA | at most 200 | extracted | 11.0 | 6.64 | 137.1 |
-| model against the extracted stage, worst of 21 residues, mV | at most 3 | model | 0.091 | 0.037 | 0.160 |
-| model raw bias, 2^20 bits, % (stretch) | at most 1 | model | 0.328 | 0.616 | 0.297 |
-| model block entropy H_8/8, 2^20 bits (stretch) | at least 0.93 | model | 0.9622 | 0.9624 | 0.9617 |
+| loop supply current, uA | at most 30 | extracted | 27.796 | | |
+| power-down current, nA | at most 200 | extracted | @@pd_t@@ | @@pd_s@@ | @@pd_f@@ |
+| comparator threshold, mV (project) | within 0.5 | extracted | -0.25 | -0.25 | +0.25 |
+| load stage's comparator threshold, mV (project) | within 0.5 | extracted | +0.132 | -0.321 | -0.072 |
+| residue offset, mV (project) | within 1 | extracted | -0.006 | -0.002 | +0.001 |
+| model against the extracted stage, worst of 21 residues, mV | at most 3 | model | @@me_t@@ | @@me_s@@ | @@me_f@@ |
+| model raw bias, 2^20 bits, % (stretch) | at most 1 | model | @@mb_t@@ | @@mb_s@@ | @@mb_f@@ |
+| model block entropy H_8/8, 2^20 bits (stretch) | at least 0.93 | model | @@mh_t@@ | @@mh_s@@ | @@mh_f@@ |
 | sequencer bench failures | 0 | logic | 0 | | |
 | sequencer outputs unknown after reset | 0 | logic | 0 | | |
 | sequencer route violations | 0 | flow | 0 | | |
 | sequencer setup slack, slow and fast, ns | at least 0 | flow | 99.001 | | |
 | sequencer hold slack, slow and fast, ns | at least 0 | flow | 0.206 | | |
 
-The wake-up at fast misses by one bit. At edge 25 stage B's comparator decided 1 on a residue of
--2.05 mV, which its threshold of -3.75 mV at fast makes a correct decision, while the bit check counts
-a bit only if it equals the sign of the residue. The check is not eased, and both rows stay pending
-(doc/failures.rst).
-
-Over the 24 mismatch samples at typical the comparator threshold lies between -7.25 and +0.75 mV, the
-load stage's comparator between -5.27 and +2.33 mV, the residue offset between -3.3 and +14.6 mV, and
-the escape share, which takes the worse comparator, between 0.060 and 0.543. The nominal stage gives
-thresholds of -2.75, -1.25 and -3.75 mV (own) and -1.98, +0.30 and -3.60 mV (load) at typical, slow
-and fast, and escape shares of 0.065, 0.131 and 0.038. The drawn stage's own configuration
-(signoff/stage.toml, the same stage bench) gives the same slopes and ended SIGNOFF PASS.
+Over the 24 mismatch samples at typical the comparator threshold lies between -5.25 and +3.75 mV, the
+load stage's comparator between -6.66 and +7.11 mV, the residue offset between -8.34 and +7.11 mV,
+and the escape share, which takes the worse comparator, between 0.063 and 0.644. With the halves
+matched the nominal thresholds and offset sit within one search step of zero, so what is left is the
+devices' own mismatch, which the escape share at slow under mismatch (pending `escape_share_slow`)
+must still be shown against. The drawn stage's own configuration (signoff/stage.toml, the same stage
+bench and the coupling bench) ended SIGNOFF PASS.
 
 In the loop bench at typical the core wakes up, is seeded and runs the map for 128 cycles after the
-first valid pair: all 256 bits count and avdd with ibias draws 27.615 uA. `make loop` prints those bits.
+first valid pair: all 256 bits count and avdd with ibias draws 27.796 uA. `make loop` prints those bits.
 
-The planted faults were all caught in the same run. cf_unit_missing reads slopes of 1.9917, 1.9932
-and 1.9897 at typical, slow and fast (limit 1.98), ota_output_current gives residue errors of 142.3,
-108.7 and 67.7 mV (limit 3), discard_short gives 74 sequencer failures, and cf_line_short fails LVS.
+@@faults@@
 
 ### CI time
 
@@ -292,14 +289,18 @@ pattern does not hold exactly the schematic's units.
   input pair.
 
 The LVS schematic, build/netlist/stage_lvs.spice, is the three leaf netlists and spice/stage.spice.
-The mirror map of the extraction's coupling check is the differential pairs of the stage (sump and
-sumn, outn and outp, inp and inn, dp and dn, and the OTA's, comparator's and MDAC's internal pairs)
-with dec and xcmp_decb, xcmp_dec_s and xcmp_decb_s, and the MDAC logic's nodes paired by position
-(xmdac_up and xmdac_down, xmdac_upb and xmdac_downb, xmdac_up_pu and xmdac_down_s1, xmdac_up_pd and
-xmdac_down_s2, xmdac_seed_smp and xmdac_seed_amp, xmdac_seed_smpb and xmdac_seed_ampb, xmdac_seed_s1
-and xmdac_seed_s2). Every other net is its own image. The capacitances below come from
-`signoff extract signoff/stage.toml stage` of the committed script and are the extracted wiring
-alone. The shares are those of the coupling check with this mirror map.
+The coupling bench (`benches/coupling.tcl`, rows `coupling_balance` and `latch_balance` of
+signoff/stage.toml) reads the capacitors of the extracted netlist. For every differential pair of
+the stage (sump and sumn, outp and outn, inp and inn, dp and dn, dec and xcmp_decb, and the OTA's,
+comparator's and MDAC's internal pairs) it compares each net's capacitance to every other net with
+its partner's capacitance to that net's mirror, and takes the worst difference as a share of the
+larger of 0.1 fF and 2 %. The latch nodes' differences are also summed over every net, against
+0.06 fF. The MDAC's up and down logic and its seed logic differ in topology, so their nodes are
+mapped onto each other as the layout pairs them (xmdac_up and xmdac_down, xmdac_upb and
+xmdac_downb, xmdac_up_pu and xmdac_down_s1, xmdac_up_pd and xmdac_down_s2, xmdac_seed_smp and
+xmdac_seed_amp, xmdac_seed_smpb and xmdac_seed_ampb, xmdac_seed_s1 and xmdac_seed_s2) but are not
+held themselves. Every other net is its own image. The capacitances below come from `signoff
+extract signoff/stage.toml stage` of the committed script and are the extracted wiring alone.
 
 | figure | value |
 |---|---|
@@ -311,29 +312,34 @@ alone. The shares are those of the coupling check with this mirror map.
 | comparator latch nodes o1, o2 | 23.97 and 23.99 fF, 6.56 fF of it to avss, 7.88 fF between them |
 | comparator nodes x1, x2 | 7.40 fF each, 1.95 fF to avss |
 | whole stage | 1.32 pF |
-| worst pair of the stage against any net, share of its allowance | 0.93 (dp and dn against xmdac_upb, 2.250 and 2.157 fF) |
-| latch nodes, imbalance summed over every net | 0.037 fF |
-| MDAC logic pairs by position, worst share of the allowance | 15.7 (xmdac_up_pu and xmdac_down_s1 against sd) |
+| worst pair of the stage against any net, share of its allowance (at most 1) | 0.932 (dp and dn against xmdac_upb, 2.250 and 2.157 fF) |
+| latch nodes, imbalance summed over every net (at most 0.06 fF) | 0.0372 fF |
+| MDAC logic nodes mapped by position, worst share of the allowance (not held) | 15.7 (xmdac_up_pu and xmdac_down_s1 against sd) |
 
-The stage bench on this extraction (`signoff run signoff/stage.toml` of 1fddf36, which ran it at the
-three corners and ended SIGNOFF PASS) gives the figures below. The load stage's threshold search ends
-on steps of 0.5 mV of x, which is 0.96 mV of y.
+The stage bench on this extraction, with the stacked bias mirrors of the bias cell, gives the figures
+below (`signoff run signoff/stage.toml` in the CI run of 78a8f43, which ended SIGNOFF PASS, and the
+same figures in the models configuration's stage bench). The load stage's threshold search ends on
+steps of 0.5 mV of x, which is 0.96 mV of y, and the own search on steps of 0.25 mV.
 
 | figure | aim | typical | slow | fast |
 |---|---|---|---|---|
-| slope | 1.90 to 1.98 | 1.9265 | 1.9271 | 1.9255 |
-| swing margin, mV | at least 100 | 335.06 | 288.68 | 362.15 |
+| slope | 1.90 to 1.98 | 1.9264 | 1.9269 | 1.9252 |
+| swing margin, mV | at least 100 | 335.66 | 305.75 | 361.11 |
 | comparator threshold, mV | within 0.5 | -0.25 | -0.25 | +0.25 |
-| load stage's comparator threshold, mV | within 0.5 | +0.132 | +0.642 | -0.074 |
-| residue offset, mV | within 1 | -0.003 | -0.009 | -0.001 |
-| escape share | | 0.0111 | 0.031 | 0.0098 |
+| load stage's comparator threshold, mV | within 0.5 | +0.132 | -0.321 | -0.072 |
+| residue offset, mV | within 1 | -0.006 | -0.002 | +0.001 |
+| escape share | | 0.0112 | 0.0158 | 0.0098 |
 
-Before this floorplan the extracted stage read thresholds of -2.75, -1.25 and -3.75 mV (own), -1.98,
-+0.30 and -3.60 mV (load), offsets of +3.35 mV at typical and +4.30 mV at fast, and swing margins of
-288.9 and 215.4 mV at typical and fast. The schematic stage reads +0.129 mV for the load threshold at
-slow (`signoff sim` with the stage's layout key removed in a scratch copy, run sch_slow), so the
-load threshold at slow misses its aim by one search step. The Cf unit fault, applied to a copy of da10bff, reads
-a slope of 2.0030 at typical (run cfu_typ), whose load search then holds one decision only.
+At every corner the outputs stay on their line to the end of the extended sweep (1.288 Vr), so the
+swing margins are lower bounds. Before this floorplan the extracted stage read thresholds of -2.75,
+-1.25 and -3.75 mV (own), -1.98, +0.30 and -3.60 mV (load), offsets of +3.35, +2.49 and +4.30 mV and
+swing margins of 288.9, 112.7 and 215.4 mV at typical, slow and fast. The mirrored floorplan with the
+former bias mirrors read +0.642 mV for the load threshold at slow (run e_slow), one search step
+outside its aim, and the schematic stage +0.129 mV there (run sch_slow); with the stacked mirrors it
+reads -0.321 mV. The Cf unit fault, applied to a copy of an earlier mirrored layout (da10bff), reads
+a slope of 2.0030 at typical (run cfu_typ). Its loop then escapes, the load search holds one decision
+only and the post script ends without the escape share, so sign-off finds the slope row unmeasured in
+that fault, which fails the row.
 
 ## Ports
 
