@@ -292,8 +292,10 @@ or still fails, and the row stands in ``signoff/pending``.
        against 55.0 and 51.5 fF).
      - ``coupling`` bench in ``signoff/stage.toml``: rows ``coupling_balance`` (each differential
        pair within 0.1 fF or 2 % against every net and its mirror) and ``latch_balance`` (0.06 fF
-       summed), and project rows ``threshold_own``, ``threshold_load`` and ``residue_offset`` on the
-       ``stage`` bench at every corner.
+       summed), met at 0.932 and 0.0372 fF, and project rows ``threshold_own``, ``threshold_load``
+       and ``residue_offset`` on the ``stage`` bench at every corner, met at -0.25 to +0.25 mV,
+       -0.321 to +0.132 mV and -0.006 to +0.001 mV. The ``wakeup`` and ``function`` rows are met at
+       fast (17.15 us, 2.0 Mbit/s).
    * - E2
      - Under mismatch at slow 3 of 4 samples miss the swing row (76.7, 13.4 and 25.6 mV), following
        the bias cell's vbn mirror.
@@ -302,13 +304,18 @@ or still fails, and the row stands in ``signoff/pending``.
        6.48 um / 2 um devices: more area at the gate length of the OTA's own units, whose threshold a
        single longer device would not keep. The overshoot after the largest step (111 mV at slow)
        follows the ratio of output-branch to tail current and is not cheap to reduce.
-     - ``make review``: the stage bench at slow over 24 samples (swing spread and escape share at
-       three sigma).
+     - ``make review``: the stage bench at slow over 24 samples, run on the former floorplan with the
+       stacked mirrors: 23 finish with margins of 131.5 to 304.7 mV and sample 6 stops in the
+       simulator, escape share 0.525 at three sigma. Not rerun on the mirrored stage (pending
+       ``swing_mismatch_slow`` and ``escape_share_slow``).
    * - E3
      - The crossings were not rerun on the present stage.
      - serious
-     - ``make crossings`` on the final stage.
-     - ``make crossings``, recorded in the README.
+     - ``make crossings`` on the final stage. The stage margins at ss_bcs and slow_hot, which missed
+       on the former stage, read 285.2 and 308.3 mV.
+     - ``make crossings``, recorded in the README. The load threshold at fast_hot_low (-0.572 mV),
+       the phase non-overlap (4.65 to 16.11 ns) and the settle runs, which did not finish, stand in
+       pending ``crossings``.
    * - E4
      - CI takes 85.9 minutes and 490.7 CPU minutes; the stage bench holds about 60 % of it.
      - serious

@@ -44,7 +44,7 @@ on 2026-12-24, unless a note names another run.
 | swing margin, mV | at least 100 | extracted | 335.66 | 305.75 | 361.11 |
 | swing margin, 24 samples at typical, mV | at least 100 | extracted | 273.05 to 337.52 | | |
 | settle error, mV | at most 2 | extracted | 0.0205 | 0.0047 | 0.1641 |
-| divergence, cycles | at most 16 | extracted | @@div_t@@ | @@div_s@@ | @@div_f@@ |
+| divergence, cycles | at most 16 | extracted | 4 | 4 (unmet in CI, see below) | 6 |
 | DM phase margin, deg | at least 60 | OTA schematic | 83.5 | 90.4 | 78.7 |
 | CM phase margin, deg | at least 45 | OTA schematic | 61.6 | 64.3 | 59.2 |
 | wake-up bit rate, Mbit/s | at least 2.0 | extracted | 2.0 | 2.0 | 2.0 |
@@ -52,13 +52,13 @@ on 2026-12-24, unless a note names another run.
 | stage B held in the seed cycle, mV | at most 50 | extracted | 0.00 | 0.00 | 0.00 |
 | loop bit rate, Mbit/s | at least 2.0 | extracted | 2.0000 | | |
 | loop supply current, uA | at most 30 | extracted | 27.796 | | |
-| power-down current, nA | at most 200 | extracted | @@pd_t@@ | @@pd_s@@ | @@pd_f@@ |
+| power-down current, nA | at most 200 | extracted | 10.9 | 6.69 | 138.0 |
 | comparator threshold, mV (project) | within 0.5 | extracted | -0.25 | -0.25 | +0.25 |
 | load stage's comparator threshold, mV (project) | within 0.5 | extracted | +0.132 | -0.321 | -0.072 |
 | residue offset, mV (project) | within 1 | extracted | -0.006 | -0.002 | +0.001 |
-| model against the extracted stage, worst of 21 residues, mV | at most 3 | model | @@me_t@@ | @@me_s@@ | @@me_f@@ |
-| model raw bias, 2^20 bits, % (stretch) | at most 1 | model | @@mb_t@@ | @@mb_s@@ | @@mb_f@@ |
-| model block entropy H_8/8, 2^20 bits (stretch) | at least 0.93 | model | @@mh_t@@ | @@mh_s@@ | @@mh_f@@ |
+| model against the extracted stage, worst of 21 residues, mV | at most 3 | model | 0.015 | 0.043 | 0.109 |
+| model raw bias, 2^20 bits, % (stretch) | at most 1 | model | 0.125 | 0.121 | 0.099 |
+| model block entropy H_8/8, 2^20 bits (stretch) | at least 0.93 | model | 0.9650 | 0.9655 | 0.9643 |
 | sequencer bench failures | 0 | logic | 0 | | |
 | sequencer outputs unknown after reset | 0 | logic | 0 | | |
 | sequencer route violations | 0 | flow | 0 | | |
@@ -76,60 +76,85 @@ bench and the coupling bench) ended SIGNOFF PASS.
 In the loop bench at typical the core wakes up, is seeded and runs the map for 128 cycles after the
 first valid pair: all 256 bits count and avdd with ibias draws 27.796 uA. `make loop` prints those bits.
 
-@@faults@@
+The divergence bench at slow stopped in the simulator in that run, at 92.8 ns in its supply ramp,
+so signoff ended FAIL on it. The bench now ramps over 1 us and carries the step limit, and `signoff
+sim` of it (run div_a, sources of 2f57b6c) gives 4, 4 and 6 cycles at typical, slow and fast; the
+4 at slow above is from that run (doc/failures.rst).
+
+Three of the four planted faults were caught in the same run. discard_short gives 74 sequencer
+failures, cf_line_short fails LVS, and ota_output_current gives residue errors of 36.5 and 132.0 mV
+at typical and slow (limit 3) but 0.98 mV at fast, where the stronger devices still slew in time.
+cf_unit_missing breaks the slope at every corner (2.0029, 2.0036 and 2.0015 at typical, slow and
+fast), but its loop then escapes, the stage bench's post script ends without the load threshold and
+the escape share, and signoff reads the slope row as an error rather than as a row gone from pass to
+fail, so the fault is not counted as caught. It stands in signoff/pending until the post script lets
+the rows judge a missing figure.
 
 ### CI time
 
-The `.ci/run` on a clean clone of d190661 took 88 minutes on 8 cores and 567 CPU minutes of user
-time, against the specification's aim of 30 minutes and 150 CPU minutes, so `ci_time` stays pending.
-It stays inside CI's 120-minute limit. The whole-circuit runs start first, together with the drawn
-stage's configuration, so eleven single-thread runs share the eight cores at the start and each takes
-about twice its idle time. Wall minutes of one run in that CI run: the loop 41, settle 24 to 26,
-wake-up 18 to 19, the stage bench 11 to 12 (10.3 CPU minutes of analysis on average over its 27 runs,
-with 3 more runs for the Cf fault and 3 in the stage configuration), divergence about 10, the model
-bench about 9 of transient at each corner (3 runs and 3 more for the OTA fault), power-down about 1,
-and stability, the sequencer bench and the flow under 1 minute each. The faults start once every row
-has run. The step limit lets the stage, settle and loop benches finish, and the stage bench's shorter
-sweep pays for the limit without cutting the total (doc/failures.rst).
+The `.ci/run` on a clean clone of 78a8f43 with an empty HOME took 89.8 minutes on 8 cores and 533 CPU
+minutes of user time, against the specification's aim of 30 minutes and 150 CPU minutes, so
+`ci_time` stays pending. It stays inside CI's 120-minute limit. The crossing runs shared the machine
+at low priority during that run. The whole-circuit runs start first, together with the drawn stage's
+configuration, so eleven single-thread runs share the eight cores at the start and each takes about
+twice its idle time. The stage bench took 11.1 CPU minutes of analysis on average over its 27 runs in
+the models configuration, with 3 more runs for the Cf fault and 3 in the stage configuration; the
+model bench 10.4 to 10.8 minutes of transient at each corner, with 3 more runs for the OTA fault. In
+the earlier CI run of d190661 the loop took 41 wall minutes, settle 24 to 26, wake-up 18 to 19 and
+divergence about 10; power-down, stability, the sequencer bench and the flow take under 1 minute
+each. The faults start once every row has run. A shorter stage sweep was tried and not landed, since
+only the full sweep keeps the swing at fast within 2 mV (doc/failures.rst).
+
+That run ended with `tests: 99 passed, 1 failed`: signoff/stage.toml ended SIGNOFF PASS and
+signoff/fraying_map.toml SIGNOFF FAIL, on the divergence bench at slow and the Cf unit fault
+described above. The divergence bench was mended in 2f57b6c and checked with `signoff sim` at the
+three corners; the Cf unit fault is listed in signoff/pending. The whole CI was not run again on the
+final commit.
 
 ### Review and crossing runs
 
-These runs are outside CI and were made with `signoff sim` on the former extracted stage (the OTA
-with a 4 uA tail and 3 uA output branches, the channel-and-trunk wiring), from the sources of commit
-89fcf81. They were not repeated on the present stage, apart from the stage bench at two crossings
-noted at the end.
+These runs are outside CI and were made with `signoff sim`.
 
-`make review`:
+`make review`'s 24 mismatch samples at slow ran on the stacked bias mirrors with the extracted stage
+of the former channel-and-trunk floorplan (run bias_review24); they were not rerun on the mirrored
+stage. 23 samples finished and sample 6 stopped in the simulator at 3.33 us. Before the mirrors were
+stacked, 3 of the first 4 samples missed the swing row (13.8, 27.7 and 87.0 mV in that run).
 
-| run | corner | result |
-|---|---|---|
-| escape share, 24 mismatch samples | slow | 0.005 to 0.384 in 20 samples; samples 2, 10, 13 and 20 stop in the simulator, so the row (three sigma at most 0.5) gives no figure |
-| escape bench (kick past Vr at 26.3 us) | typical | valid drops at edge 32, bits count again 15.95 us after the kick, 2.0 Mbit/s |
-| escape bench | slow | valid drops at edge 32, bits count again 15.95 us after the kick, 2.0 Mbit/s |
-| wake-up after 1 ms of power-down | fast | first valid bit 17.15 us, 2.0 Mbit/s |
+| figure, 23 samples at slow | value |
+|---|---|
+| swing margin, mV | 131.5 to 304.7, mean 192.7, standard deviation 46.6 (nominal 181.5) |
+| slope | 1.9170 to 1.9211 |
+| escape share | 0.009 to 0.405, mean plus three standard deviations 0.525 (aim at most 0.5) |
 
-`make crossings` (fast and hot at 1.08 V is `fast_hot_low`; ss transistors with bcs passives is
-`ss_bcs`, ff with wcs `ff_wcs`; `slow_hot` and `fast_cold` are the slow and fast transistor corners at
-the other temperature end):
+The escape bench and the wake-up after 1 ms of power-down were last run on the stage before the
+rebalanced OTA (sources of 89fcf81): valid dropped at edge 32 after a kick past Vr and bits counted
+again 15.95 us later at typical and slow, and the long power-down gave a first valid bit at 17.15 us
+at fast.
+
+`make crossings` ran on the final stage (sources of 78a8f43, run crossings) while the CI run used
+the machine, at low priority and 4 cores. Fast and hot at 1.08 V is `fast_hot_low`; ss transistors
+with bcs passives is `ss_bcs`, ff with wcs `ff_wcs`; `slow_hot` and `fast_cold` are the slow and fast
+transistor corners at the other temperature end.
 
 | bench | fast_hot_low | ss_bcs | ff_wcs | slow_hot | fast_cold |
 |---|---|---|---|---|---|
-| stage slope | 1.9133 | 1.9176 | 1.9152 | 1.9146 | 1.9184 |
-| stage swing margin, mV | 235.6 | 76.4 (unmet) | 334.7 | 71.5 (unmet) | 314.7 |
-| power-down current, nA | 128.0 | 6.3 | 142.9 | 10.5 | 16.0 |
-| settle error, mV | 0.45 | 0.59 | 0.25 | 1.45 | 0.20 |
-| DM / CM phase margin, deg | at least 73.7 / 50.1 over all five | | | | |
-| phase non-overlap, ns | 4.6 to 16.1 over all five (plan: 5 to 15) | | | | |
+| stage slope | 1.9238 | 1.9281 | 1.9242 | 1.9246 | 1.9283 |
+| stage swing margin, mV | 291.8 | 285.2 | 375.3 | 308.3 | 353.7 |
+| load stage's comparator threshold, mV (aim within 0.5) | -0.572 (missed) | +0.370 | -0.063 | -0.318 | -0.095 |
+| comparator threshold, residue offset, mV | +0.25, +0.002 | +0.25, 0.000 | +0.25, +0.007 | -0.25, -0.004 | -0.25, -0.005 |
+| DM / CM phase margin, deg | 78.9 / 59.0 | 84.6 / 55.9 | 82.9 / 65.2 | 82.6 / 61.5 | 85.1 / 61.9 |
+| power-down current, nA | 113.1 | 6.7 | 138.4 | 11.5 | 15.1 |
+| settle error, mV | not measured | not measured | not measured | not measured | not measured |
+| phase non-overlap fall / rise, ns | 8.05 / 8.13 | 10.47 / 10.56 | 6.61 / 6.67 | 15.99 / 16.11 (plan 5 to 15) | 4.65 / 4.69 (plan 5 to 15) |
 
-Stability holds at every crossing. The swing margin misses wherever the transistors are slow, as it
-does at the slow corner, and the phase generator's non-overlap leaves the plan's range at fast and
-cold (4.6 ns) and at slow and hot (16.1 ns); its early phases lead by 2.1 to 5.8 ns and the race-free
-hold_b window is 502 to 505 ns. Settling stays within the 2 mV limit everywhere, with its least
-margin at slow and hot (1.45 mV).
-
-On the present stage, `signoff sim` of the stage bench on the crossings configuration (extracted
-stage, before the step limit) gave a swing margin of 147.1 mV with ss transistors and bcs passives,
-and stopped in the simulator at 32.8 us at slow_hot.
+The settle runs did not finish: at low priority beside the CI run they exceeded the bench's
+60-minute time-out, so settling at the crossings is shown only on the former stage (at most 1.45 mV,
+at slow_hot). The stage, stability and power-down hold every row at every crossing, and the swing margins that
+missed at ss_bcs and slow_hot on the former stage (76.4 and 71.5 mV) now have more than 280 mV. The
+load stage's threshold at fast_hot_low misses the project's 0.5 mV aim by less than one search step
+(0.96 mV of y). The phase generator is unchanged, so its non-overlap still leaves the plan's 5 to
+15 ns at fast_cold and slow_hot, with the hold_b window at 502.0 to 505.4 ns. Both stand in the
+pending `crossings` row.
 
 ## Model and bit statistics
 
@@ -163,34 +188,31 @@ a node of its own, loaded by 1 GOhm, with a point every 0.5 ns up to 22 ns after
 every 1 ns from 55 to 80 ns. It is a simulator control outside the IP, and the phase generator stays
 transistors.
 
-Fitted parameters and figures from the model bench in the CI run of d190661 (extracted stage, model):
+Fitted parameters and figures from the model bench in the CI run of 78a8f43 (extracted stage, model):
 
 | figure | typical | slow | fast |
 |---|---|---|---|
-| slope k | 1.91770 | 1.91856 | 1.91624 |
-| DAC step (k-1)*Vr, mV | 564.4 | 507.3 | 621.8 |
-| residue offset, mV | 3.355 | 2.499 | 4.309 |
-| comparator threshold, mV | -2.75 | -1.25 | -3.75 |
-| clip levels, mV | +1168.8 / -1158.1 | +1062.1 / -1049.5 | +1267.9 / -1258.9 |
-| noise estimate, uV rms (kT/C, OTA) | 391.4 (220.9, 323.1) | 326.0 (183.3, 269.6) | 477.3 (258.3, 401.4) |
-| residue error, worst of 21, mV (limit 3) | 0.091 | 0.037 | 0.160 |
-| raw bias, % (stretch, at most 1) | 0.328 | 0.616 | 0.297 |
-| H_8/8, bit/bit (stretch, at least 0.93) | 0.9622 | 0.9624 | 0.9617 |
+| slope k | 1.92635 | 1.92696 | 1.92516 |
+| DAC step (k-1)*Vr, mV | 574.0 | 515.3 | 633.1 |
+| residue offset, mV | -0.002 | -0.001 | +0.001 |
+| comparator threshold, mV | -0.25 | -0.25 | +0.25 |
+| clip levels, mV | +1190.6 / -1189.1 | +1065.5 / -1064.7 | +1273.3 / -1280.9 |
+| noise estimate, uV rms (kT/C, OTA) | 389.8 (218.0, 323.1) | 327.7 (181.7, 272.8) | 473.9 (254.1, 400.0) |
+| residue error, worst of 21, mV (limit 3) | 0.015 | 0.043 | 0.109 |
+| raw bias, % (stretch, at most 1) | 0.125 | 0.121 | 0.099 |
+| H_8/8, bit/bit (stretch, at least 0.93) | 0.9650 | 0.9655 | 0.9643 |
 | re-seeds in 2^20 bits | 0 | 0 | 0 |
-| CPU seconds, stage transient | 554 | 579 | 564 |
+| CPU seconds, stage transient | 624 | 649 | 619 |
 
-Both stretch rows are met at every corner. The bias stays below 1 % although the threshold is 1.25
-to 3.75 mV, because the residue offset partly cancels it: what counts is t + offset/(k-1), which lies
-at +0.91, +1.47 and +0.95 mV at typical, slow and fast. H_n/n falls
-towards the map's entropy rate log2(k) = 0.94 bit per bit as n grows, so H_8/8 lies just above it.
-Both stages of the model share the fitted stage and take the threshold of the stage's own
-comparator, so the load comparator's threshold and the spread of threshold and offset under mismatch
-(D3 and D6 of the design review) are not in these figures.
+Both stretch rows are met at every corner. What sets the bias is t + offset/(k-1), which now lies
+within 0.25 mV of zero at every corner (it was +0.91, +1.47 and +0.95 mV on the former floorplan,
+with biases of 0.33, 0.62 and 0.30 %). H_n/n falls towards the map's entropy rate log2(k) = 0.94 bit
+per bit as n grows, so H_8/8 lies just above it. Both stages of the model share the fitted stage and
+take the threshold of the stage's own comparator, so the load comparator's threshold and the spread
+of threshold and offset under mismatch (D3 and D6 of the design review) are not in these figures.
 
 The planted fault `ota_output_current` draws the OTA's output current sources at two sevenths of
-their width. The stage then slews too slowly near the ends of the interval, and the residue error
-reads 142.3, 108.7 and 67.7 mV at typical, slow and fast in the same CI run, so the fault is caught at
-every corner.
+their width. The stage then slews too slowly near the ends of the interval: the residue error reads 36.5 and 132.0 mV at typical and slow in the same CI run and 0.98 mV at fast, so the fault is caught at two corners of three.
 
 `make bits CORNER=slow` writes the 2^20 bits of one corner to `build/bits/slow.bin`, packed MSB
 first, the raw binary form that standard statistical test suites read.
@@ -384,7 +406,7 @@ pending list, `signoff/pending`, which `make test` prints.
 | spice | the hand-written levels above them (stage, core) |
 | rtl | the sequencer |
 | model | the real-number model of the loop and its Icarus and Verilator harnesses |
-| benches | the ngspice testbenches, their Tcl post-processing, the threshold search, the model bench (benches/model), the sequencer testbenches (benches/sequencer), cell characterisation decks, and the review and crossing runs |
+| benches | the ngspice testbenches, their Tcl post-processing, the step limit, the threshold search, the coupling bench of the extracted stage, the model bench (benches/model), the sequencer testbenches (benches/sequencer), cell characterisation decks, and the review and crossing runs |
 | flow | the OpenROAD flow of the sequencer and its timing |
 | scripts | Tcl procedures shared by the post-processing, the bit measurement (bitstats.py), the datasheet plots, and the layout script of the stage (scripts/layout) |
 | signoff | the sign-off configuration, the locked limits and the pending list |
