@@ -72,8 +72,8 @@ The corners are typical (tt, 1.2 V, 27 C), slow (ss, 1.08 V, -40 C, wcs passives
 Electrical characteristics
 --------------------------
 
-Every figure below comes from one whole ``.ci/run`` of commit d190661 on a clean clone
-(2026-12-24). Both stage positions of every transistor bench simulate the extracted layout of the
+Every figure below comes from one whole ``.ci/run`` of commit 78a8f43 on a clean clone
+(2026-12-24), except the divergence at slow (3). Both stage positions of every transistor bench simulate the extracted layout of the
 drawn stage (Magic, capacitance only). The bias cell, the phase generator and the kit buffers around
 the sequencer run from their schematics, and the stability bench takes the OTA from its schematic.
 Figures marked model come from the real-number model fitted at that corner to the extracted stage.
@@ -96,7 +96,7 @@ Figures marked model come from the real-number model fitted at that corner to th
      - loop, whole circuit
    * - Analog supply current (supply_current)
      - <= 30 uA
-     - 27.615
+     - 27.796
      -
      -
      - loop, avdd pin and ibias
@@ -104,13 +104,13 @@ Figures marked model come from the real-number model fitted at that corner to th
      - >= 2.0 Mbit/s
      - 2.0
      - 2.0
-     - 1.9412 (1)
+     - 2.0
      - wakeup, whole circuit
    * - First valid bit after enable (wakeup)
      - <= 20 us
      - 17.15
      - 17.15
-     - 24.15 (1)
+     - 17.15
      - wakeup, whole circuit (2)
    * - Stage B residue in the seed cycle (seed_hold_b)
      - <= 50 mV
@@ -120,37 +120,37 @@ Figures marked model come from the real-number model fitted at that corner to th
      - wakeup, whole circuit
    * - Cycles until runs 1 mV apart differ (divergence)
      - <= 16
+     - 4
+     - 4 (3)
      - 6
-     - 6
-     - 5
      - divergence, whole circuit
    * - Settle error, 500 ns amplify phase (settle)
      - <= 2 mV
-     - 0.0433
-     - 0.0195
-     - 0.0722
+     - 0.0205
+     - 0.0047
+     - 0.1641
      - settle, extracted stage
    * - Residue slope (slope)
      - 1.90 to 1.98
-     - 1.9176
-     - 1.9185
-     - 1.9162
+     - 1.9264
+     - 1.9269
+     - 1.9252
      - stage, extracted stage
    * - Residue slope, 24 samples (slope_mismatch)
      - 1.90 to 1.98
-     - 1.9161 to 1.9195
+     - 1.9248 to 1.9281
      -
      -
      - stage, extracted stage
    * - Swing margin (swing)
      - >= 100 mV
-     - 288.86
-     - 112.70
-     - 215.42
+     - 335.66
+     - 305.75
+     - 361.11
      - stage, extracted stage
    * - Swing margin, 24 samples (swing_mismatch)
      - >= 100 mV
-     - 221.55 to 303.87
+     - 273.05 to 337.52
      -
      -
      - stage, extracted stage
@@ -168,27 +168,27 @@ Figures marked model come from the real-number model fitted at that corner to th
      - stability, OTA schematic
    * - Power-down current (powerdown_current)
      - <= 200 nA
-     - 11.0
-     - 6.64
-     - 137.1
+     - 10.9
+     - 6.69
+     - 138.0
      - powerdown, whole circuit
    * - Model against stage, worst of 21 (model_agreement)
      - <= 3 mV
-     - 0.091
-     - 0.037
-     - 0.160
+     - 0.015
+     - 0.043
+     - 0.109
      - model, extracted stage and model
    * - Raw bias, 2^20 bits (raw_bias, stretch)
      - <= 1 %
-     - 0.328
-     - 0.616
-     - 0.297
+     - 0.125
+     - 0.121
+     - 0.099
      - model
    * - Block entropy H_8/8 (block_entropy, stretch)
      - >= 0.93
-     - 0.9622
-     - 0.9624
-     - 0.9617
+     - 0.9650
+     - 0.9655
+     - 0.9643
      - model
    * - Sequencer bench failures (sequencer_bench)
      - 0
@@ -221,10 +221,10 @@ Figures marked model come from the real-number model fitted at that corner to th
      -
      - flow, OpenSTA
 
-(1) Unmet. One bit at edge 25 is not counted: stage B's comparator decided 1 on a residue of -2.05 mV,
-which its threshold of -3.75 mV at fast makes correct, while the bit check asks for the residue's
-sign (``doc/failures.rst``). (2) The first valid bit is the first after which every bit counts and
-stage A's common mode lies within 10 mV of its final band.
+(2) The first valid bit is the first after which every bit counts and
+stage A's common mode lies within 10 mV of its final band. (3) The divergence bench at slow stopped
+in the simulator in that CI run; the figure is from ``signoff sim`` of the mended bench (run div_a,
+commit 2f57b6c), which gives 4 and 6 cycles at typical and fast as the CI run did.
 
 Wake-up and power-down
 ----------------------
@@ -274,7 +274,7 @@ the fitted map and that estimated noise give, not a measurement of silicon.
 ================================================  ===========  ===========  ===========
 figure (model, 2^20 bits, noise an estimate)      typical      slow         fast
 ================================================  ===========  ===========  ===========
-raw bias, % (stretch row: at most 1)              0.328        0.616        0.297
+raw bias, % (stretch row: at most 1)              0.125        0.121        0.099
 block entropy H_8/8 (stretch row: at least 0.93)  0.9622       0.9624       0.9617
 noise estimate, uV rms                            391.4        326.0        477.3
 re-seeds                                          0            0            0
@@ -316,17 +316,17 @@ Open items
 
 The following items are open and stand in ``signoff/pending``, which CI prints:
 
-- First valid bit and bit rate after wake-up at fast: 24.15 us and 1.9412 Mbit/s, one bit short of
-  the sign check, note 1 above.
-- The comparator's threshold moves by about 8 mV for 1 fF of imbalance on a latch node. Matched
-  capacitors on its integration nodes fixed that but, with the wider pair that the timing then
-  needed, cut the swing at slow, so they are not in this design.
+- The Cf unit fault breaks the slope row at every corner, but sign-off reads the row as an error
+  rather than a failure, so the fault is not counted as caught.
 - Swing margin at slow under mismatch: with the bias mirror built as stacks, 23 of 24 samples give
-  131.5 to 304.7 mV, and sample 6 stopped in the simulator.
+  131.5 to 304.7 mV on the former floorplan, and sample 6 stopped in the simulator. Not rerun on
+  the mirrored stage.
 - A planted fault that breaks the map and must fail the function rows is not built.
 - ngspice stops some runs in a Newton overflow of the PSP103 model (``convergence``). A time-step
   limit in the benches lets the CI runs finish.
-- The crossings of the ranges and the escape share over 24 samples at slow were not rerun on this
-  design.
+- The escape share over 24 samples at slow was not rerun on this design. At the crossings the
+  load stage's threshold misses its 0.5 mV aim at fast and hot at 1.08 V (-0.572 mV), the phase
+  non-overlap spans 4.65 to 16.11 ns against 5 to 15 ns, and the settle runs did not finish.
+- CI takes about 90 minutes and 533 CPU minutes against an aim of 30 and 150.
 - CI takes 88 minutes and 567 CPU minutes on 8 cores against its aim of 30 minutes and 150 CPU
   minutes.
