@@ -302,13 +302,12 @@ Layout
 
 One stage is drawn by ``scripts/layout/stage.py`` and both stage positions of every bench simulate
 its extraction (Magic, capacitance only). The script draws the wires from a written plan of rows,
-channel tracks and trunks. The 52 MDAC units form four rows in common centroid between rows of
-dummies, the OTA pair and its loads are interdigitated, the CMFB's tracks are mirrored about ctl, and
-the comparator is mirrored about the middle of its input pair.
+channel tracks and trunks. The stage is drawn as two mirror images about one vertical axis, and the
+52 MDAC units form four rows in common centroid between rows of dummies.
 
 .. figure:: stage_layout.png
 
-   Drawn stage, 86.2 um x 194.2 um, rendered by ``make doc/stage_layout.png`` from the committed
+   Drawn stage, 151.8 um x 158.9 um, rendered by ``make doc/stage_layout.png`` from the committed
    script.
 
 Open items
