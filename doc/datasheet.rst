@@ -73,7 +73,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from one whole ``.ci/run`` of commit 78a8f43 on a clean clone
-(2026-12-24), except the divergence at slow (3). Both stage positions of every transistor bench simulate the extracted layout of the
+(2026-12-24), except the divergence at slow (3), which comes from the ``.ci/run`` of 285a1ae. Both stage positions of every transistor bench simulate the extracted layout of the
 drawn stage (Magic, capacitance only). The bias cell, the phase generator and the kit buffers around
 the sequencer run from their schematics, and the stability bench takes the OTA from its schematic.
 Figures marked model come from the real-number model fitted at that corner to the extracted stage.
@@ -223,8 +223,8 @@ Figures marked model come from the real-number model fitted at that corner to th
 
 (2) The first valid bit is the first after which every bit counts and
 stage A's common mode lies within 10 mV of its final band. (3) The divergence bench at slow stopped
-in the simulator in that CI run; the figure is from ``signoff sim`` of the mended bench (run div_a,
-commit 2f57b6c), which gives 4 and 6 cycles at typical and fast as the CI run did.
+in the simulator in the CI run of 78a8f43; the figure is from the whole ``.ci/run`` of 285a1ae with
+the mended bench (2026-12-25), which gives 4, 4 and 6 cycles at typical, slow and fast.
 
 Wake-up and power-down
 ----------------------
@@ -307,7 +307,8 @@ channel tracks and trunks. The stage is drawn as two mirror images about one ver
 
 .. figure:: stage_layout.png
 
-   Drawn stage, 151.8 um x 158.9 um, rendered by ``make doc/stage_layout.png`` from the committed
+   Drawn stage, 151.8 um x 158.9 um (the top cell's bounding box, as ``make layout`` prints it in
+   the CI run of 285a1ae), rendered by ``make doc/stage_layout.png`` from the committed
    script.
 
 Open items
@@ -326,6 +327,5 @@ The following items are open and stand in ``signoff/pending``, which CI prints:
 - The escape share over 24 samples at slow was not rerun on this design. At the crossings the
   load stage's threshold misses its 0.5 mV aim at fast and hot at 1.08 V (-0.572 mV), the phase
   non-overlap spans 4.65 to 16.11 ns against 5 to 15 ns, and the settle runs did not finish.
-- CI takes about 90 minutes and 533 CPU minutes against an aim of 30 and 150.
-- CI takes 88 minutes and 567 CPU minutes on 8 cores against its aim of 30 minutes and 150 CPU
-  minutes.
+- The whole ``.ci/run`` of 285a1ae took 128.5 minutes and 801 CPU minutes on 8 cores, against
+  an aim of 30 minutes and 150 CPU minutes and past CI's 120-minute limit.

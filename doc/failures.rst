@@ -872,3 +872,15 @@ slow finish (4 cycles) but stopped fast at 8.76 us, after the seed, the Newton o
 generator above (run div_ramp). The divergence bench now has both the 1 us ramp and the step limit,
 and gives 4, 4 and 6 cycles at typical, slow and fast (run div_a). The 0.2 us ramp with the step
 limit also finished at slow (4 cycles, run div_b).
+The whole ``.ci/run`` of 285a1ae gives the same 4, 4 and 6 cycles.
+
+CI ran past its 120-minute limit
+--------------------------------
+
+The whole ``.ci/run`` of 285a1ae took 128.5 minutes and 801 CPU minutes on 8 cores. The same
+sources, with the same figures, took 89.8 minutes and 533 CPU minutes in the run of 78a8f43. Cause:
+each simulation ran about 1.5 times slower per run on this session's machine (the model bench's
+transient took 982 to 1013 CPU seconds per corner here, against 10.4 to 10.8 minutes before). The
+budget had no room for that: the 24 mismatch samples of the stage bench and the faults that run
+after every row take most of the time. Not fixed. The cost of the stage bench itself is the open
+item, and it stands in signoff/pending as ``ci_time``.

@@ -44,7 +44,7 @@ on 2026-12-24, unless a note names another run.
 | swing margin, mV | at least 100 | extracted | 335.66 | 305.75 | 361.11 |
 | swing margin, 24 samples at typical, mV | at least 100 | extracted | 273.05 to 337.52 | | |
 | settle error, mV | at most 2 | extracted | 0.0205 | 0.0047 | 0.1641 |
-| divergence, cycles | at most 16 | extracted | 4 | 4 (unmet in CI, see below) | 6 |
+| divergence, cycles | at most 16 | extracted | 4 | 4 (CI run of 285a1ae, see below) | 6 |
 | DM phase margin, deg | at least 60 | OTA schematic | 83.5 | 90.4 | 78.7 |
 | CM phase margin, deg | at least 45 | OTA schematic | 61.6 | 64.3 | 59.2 |
 | wake-up bit rate, Mbit/s | at least 2.0 | extracted | 2.0 | 2.0 | 2.0 |
@@ -77,39 +77,45 @@ In the loop bench at typical the core wakes up, is seeded and runs the map for 1
 first valid pair: all 256 bits count and avdd with ibias draws 27.796 uA. `make loop` prints those bits.
 
 The divergence bench at slow stopped in the simulator in that run, at 92.8 ns in its supply ramp,
-so signoff ended FAIL on it. The bench now ramps over 1 us and carries the step limit, and `signoff
-sim` of it (run div_a, sources of 2f57b6c) gives 4, 4 and 6 cycles at typical, slow and fast; the
-4 at slow above is from that run (doc/failures.rst).
+so signoff ended FAIL on it. The bench now ramps over 1 us and carries the step limit. In the whole
+`.ci/run` of 285a1ae (clean clone, empty HOME, 2026-12-25) it gives 4, 4 and 6 cycles at typical,
+slow and fast, as `signoff sim` of it did before (run div_a, sources of 2f57b6c); the 4 at slow above
+is from that CI run, whose other figures equal those of 78a8f43 (doc/failures.rst).
 
 Three of the four planted faults were caught in the same run. discard_short gives 74 sequencer
 failures, cf_line_short fails LVS, and ota_output_current gives residue errors of 36.5 and 132.0 mV
 at typical and slow (limit 3) but 0.98 mV at fast, where the stronger devices still slew in time.
 cf_unit_missing breaks the slope at every corner (2.0029, 2.0036 and 2.0015 at typical, slow and
-fast), but its loop then escapes, the stage bench's post script ends without the load threshold and
+fast, the same in the CI run of 285a1ae), but its loop then escapes, the stage bench's post script ends without the load threshold and
 the escape share, and signoff reads the slope row as an error rather than as a row gone from pass to
 fail, so the fault is not counted as caught. It stands in signoff/pending until the post script lets
 the rows judge a missing figure.
 
 ### CI time
 
-The `.ci/run` on a clean clone of 78a8f43 with an empty HOME took 89.8 minutes on 8 cores and 533 CPU
-minutes of user time, against the specification's aim of 30 minutes and 150 CPU minutes, so
-`ci_time` stays pending. It stays inside CI's 120-minute limit. The crossing runs shared the machine
-at low priority during that run. The whole-circuit runs start first, together with the drawn stage's
-configuration, so eleven single-thread runs share the eight cores at the start and each takes about
-twice its idle time. The stage bench took 11.1 CPU minutes of analysis on average over its 27 runs in
-the models configuration, with 3 more runs for the Cf fault and 3 in the stage configuration; the
-model bench 10.4 to 10.8 minutes of transient at each corner, with 3 more runs for the OTA fault. In
-the earlier CI run of d190661 the loop took 41 wall minutes, settle 24 to 26, wake-up 18 to 19 and
-divergence about 10; power-down, stability, the sequencer bench and the flow take under 1 minute
-each. The faults start once every row has run. A shorter stage sweep was tried and not landed, since
-only the full sweep keeps the swing at fast within 2 mV (doc/failures.rst).
+The last whole `.ci/run`, of 285a1ae on a clean clone with an empty HOME (2026-12-25, 8 cores, the
+machine otherwise idle), took **128.5 minutes and 801 CPU minutes** of user time. That is past CI's
+120-minute limit, so a run on that machine does not land, and far from the specification's aim of
+30 minutes and 150 CPU minutes; `ci_time` stays pending. On a 2-core machine the same work needs at
+least 801 / 2 = about 400 minutes (an estimate from the CPU minutes, not a run). The earlier run of
+78a8f43 took 89.8 minutes and 533 CPU minutes in an earlier session; the same simulations, with the
+same figures, ran about 1.5 times slower per run in this one (the model bench's transient took 982 to 1013
+CPU seconds per corner, against 10.4 to 10.8 minutes in that run).
 
-That run ended with `tests: 99 passed, 1 failed`: signoff/stage.toml ended SIGNOFF PASS and
-signoff/fraying_map.toml SIGNOFF FAIL, on the divergence bench at slow and the Cf unit fault
-described above. The divergence bench was mended in 2f57b6c and checked with `signoff sim` at the
-three corners; the Cf unit fault is listed in signoff/pending. The whole CI was not run again on the
-final commit.
+Where the time goes, from the run folders of 285a1ae: the whole-circuit runs start first, together
+with the drawn stage's configuration, so eleven single-thread runs share the eight cores at the
+start. Wake-up took about 28 wall minutes, settle 27 to 33, the loop 50 and divergence about 20.
+The stage bench then ran 3 corners and 24 mismatch samples at typical, 10.5 to 16.0 CPU minutes
+of analysis each (mean 13.7 over the 27 runs, against 11.1 in the run of 78a8f43), and the model bench 16.4 to 16.9 CPU minutes of transient at each corner; the spec check took 5789 s in all. The
+faults start once every row has run and took 1910 s (the Cf unit fault and the OTA fault run the
+stage and model benches again at three corners). Power-down, stability, the sequencer bench and
+the flow take under 3 minutes each. A shorter stage sweep was tried and not landed, since only the
+full sweep keeps the swing at fast within 2 mV (doc/failures.rst).
+
+That run ended with `tests: 100 passed, 0 failed`: signoff/stage.toml ended SIGNOFF PASS and
+signoff/fraying_map.toml SIGNOFF OPEN, whose one open item, the Cf unit fault, stands in
+signoff/pending. It was made with no copy of the shared lock beside the clone, so its lock check
+read N/A.
 
 ### Review and crossing runs
 
