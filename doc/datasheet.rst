@@ -327,5 +327,5 @@ The following items are open and stand in ``signoff/pending``, which CI prints:
 - The escape share over 24 samples at slow was not rerun on this design. At the crossings the
   load stage's threshold misses its 0.5 mV aim at fast and hot at 1.08 V (-0.572 mV), the phase
   non-overlap spans 4.65 to 16.11 ns against 5 to 15 ns, and the settle runs did not finish.
-- The whole ``.ci/run`` of 285a1ae took 128.5 minutes and 801 CPU minutes on 8 cores, against
-  an aim of 30 minutes and 150 CPU minutes and past CI's 120-minute limit.
+- The whole ``.ci/run`` of efb1b5e took 140.8 minutes and 945 CPU minutes on 8 cores (285a1ae:
+  128.5 and 801), against an aim of 30 minutes and 150 CPU minutes and past CI's 120-minute limit.

@@ -877,10 +877,12 @@ The whole ``.ci/run`` of 285a1ae gives the same 4, 4 and 6 cycles.
 CI ran past its 120-minute limit
 --------------------------------
 
-The whole ``.ci/run`` of 285a1ae took 128.5 minutes and 801 CPU minutes on 8 cores. The same
-sources, with the same figures, took 89.8 minutes and 533 CPU minutes in the run of 78a8f43. Cause:
-each simulation ran about 1.5 times slower per run on this session's machine (the model bench's
-transient took 982 to 1013 CPU seconds per corner here, against 10.4 to 10.8 minutes before). The
-budget had no room for that: the 24 mismatch samples of the stage bench and the faults that run
-after every row take most of the time. Not fixed. The cost of the stage bench itself is the open
+The whole ``.ci/run`` of 285a1ae took 128.5 minutes and 801 CPU minutes on 8 cores, and that of
+efb1b5e, made as CI makes it, 140.8 minutes and 945 CPU minutes. The same sources, with the same
+figures, took 89.8 minutes and 533 CPU minutes in the run of 78a8f43. Cause: each simulation took
+more CPU time on this session's machine, and more again while many runs shared it (the stage bench
+took 27.5 CPU minutes on average among eleven runs at the start and 11.0 among at most four at
+the end in the run of efb1b5e, against 11.1
+before). The budget had no room for that: the 24 mismatch samples of the stage bench and the faults
+that run after every row take most of the time. Not fixed. The cost of the stage bench itself is the open
 item, and it stands in signoff/pending as ``ci_time``.

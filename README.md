@@ -93,29 +93,36 @@ the rows judge a missing figure.
 
 ### CI time
 
-The last whole `.ci/run`, of 285a1ae on a clean clone with an empty HOME (2026-12-25, 8 cores, the
-machine otherwise idle), took **128.5 minutes and 801 CPU minutes** of user time. That is past CI's
-120-minute limit, so a run on that machine does not land, and far from the specification's aim of
-30 minutes and 150 CPU minutes; `ci_time` stays pending. On a 2-core machine the same work needs at
-least 801 / 2 = about 400 minutes (an estimate from the CPU minutes, not a run). The earlier run of
-78a8f43 took 89.8 minutes and 533 CPU minutes in an earlier session; the same simulations, with the
-same figures, ran about 1.5 times slower per run in this one (the model bench's transient took 982 to 1013
-CPU seconds per corner, against 10.4 to 10.8 minutes in that run).
+The last whole `.ci/run` was made as CI makes it, on a fresh clone of efb1b5e with a copy of the
+shared lock beside it and an empty HOME (2026-12-25, 8 cores, no other work of the session
+running). It took **140.8 minutes and 945 CPU minutes** of user time. The run before it, of 285a1ae
+on a clean clone with no lock beside it, took **128.5 minutes and 801 CPU minutes**. Both are past
+CI's 120-minute limit, so a run on this machine does not land, and far from the specification's aim
+of 30 minutes and 150 CPU minutes; `ci_time` stays pending. On a 2-core machine the same work needs
+at least 945 / 2 = about 470 minutes (an estimate from the CPU minutes, not a run). The run of
+78a8f43 in an earlier session took 89.8 minutes and 533 CPU minutes, with the same figures.
 
-Where the time goes, from the run folders of 285a1ae: the whole-circuit runs start first, together
-with the drawn stage's configuration, so eleven single-thread runs share the eight cores at the
-start. Wake-up took about 28 wall minutes, settle 27 to 33, the loop 50 and divergence about 20.
-The stage bench then ran 3 corners and 24 mismatch samples at typical, 10.5 to 16.0 CPU minutes
-of analysis each (mean 13.7 over the 27 runs, against 11.1 in the run of 78a8f43), and the model bench 16.4 to 16.9 CPU minutes of transient at each corner; the spec check took 5789 s in all. The
-faults start once every row has run and took 1910 s (the Cf unit fault and the OTA fault run the
-stage and model benches again at three corners). Power-down, stability, the sequencer bench and
-the flow take under 3 minutes each. A shorter stage sweep was tried and not landed, since only the
-full sweep keeps the swing at fast within 2 mV (doc/failures.rst).
+A run's CPU time here depends on how many runs share the machine. The stage bench took 27.5 CPU
+minutes of analysis on average in the drawn stage's configuration, whose 3 runs start with the
+whole-circuit runs while eleven runs share the eight cores, 16.1 over the 27 runs of the models
+configuration, and 11.0 over the 3 runs of the Cf unit fault, among at most four runs at once at
+the end (run of efb1b5e). The model bench's
+transient took 1049 to 1054 CPU seconds per corner in the spec check and 669 to 758 in the OTA
+fault. The run of 78a8f43 gave 11.1 and 10.4 to 10.8 minutes.
 
-That run ended with `tests: 100 passed, 0 failed`: signoff/stage.toml ended SIGNOFF PASS and
+Where the time goes (run folders of 285a1ae): the whole-circuit runs start first, together with the
+drawn stage's configuration, eleven single-thread runs on eight cores. Wake-up took about 28 wall minutes, settle 27 to 33, the loop 50 and
+divergence about 20. The stage bench then runs 3 corners and 24 mismatch samples at typical, and
+the model bench 3 corners. In the run of efb1b5e the spec check took 7002 s and the faults, which
+start once every row has run, 1435 s (the Cf unit fault and the OTA fault run the stage and model
+benches again at three corners). Power-down, stability, the sequencer bench and the flow take under
+3 minutes each. A shorter stage sweep was tried and not landed, since only the full sweep keeps the
+swing at fast within 2 mV (doc/failures.rst).
+
+Both runs ended with `tests: 100 passed, 0 failed`: signoff/stage.toml ended SIGNOFF PASS and
 signoff/fraying_map.toml SIGNOFF OPEN, whose one open item, the Cf unit fault, stands in
-signoff/pending. It was made with no copy of the shared lock beside the clone, so its lock check
-read N/A.
+signoff/pending. In the run of efb1b5e the lock check passed in both configurations, and every row
+figure of fraying_map.toml equalled that of 285a1ae.
 
 ### Review and crossing runs
 
